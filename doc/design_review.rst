@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before any design work against the specification alone, by readings of ordinary operation, of limits and mode changes, and of the budgets. Each finding below has a failing case worked through the plan, the fix taken into the design, and the test or run that covers it. Where that test or run belongs to a part still to come, the entry says so and the part is listed in ``signoff/pending``. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The LO is AC-coupled, so in .op, .ac and .noise all four quad gates sit at vb_lo near threshold. Each gm output then reaches both TIA inputs through equal conductances and the gm-to-output gain of a static bench is exactly zero. The LNA, loaded by a high-impedance gm stage, reads about 2.5 dB low.
+     - blocks noise_figure and model_agreement
+     - The quad has two gate-feed ports, vb_lop and vb_lon. rx_core brings them out and rx ties both to vb_lo. Every static bench holds one phase on at vb_lo + 0.35 V and the other off at vb_lo - 0.35 V.
+     - Every static bench (lna_sp, lna_ac, lna_noise, lna_kick, tia_loop, trim). The one-off comparison of the tank amplitude of lna_ac with the chain at 5.010 GHz in the design notes. The baseband .noise gain check comes with the model.
+   * - R2
+     - With Cc alone the CS noise at the differential output is unchanged, F is about 1 + gamma + 0.5 and the LNA noise figure lands near 4.0 to 4.5 dB, above the 3.5 dB stretch goal.
+     - costs margin, blocks the LNA stretch goal
+     - The CG current saved by the boost goes to the CS device, gm2 = n/Rs with its tank at 1/n of the CG tank's impedance and an n times larger trim unit, n = 2.
+     - lna_noise at tt, printing the CS device's share of the output noise. The known-answer test of the noise model (F = 2.505 for n = 1 and 1.879 for n = 2 at 198 ohm tanks) comes with the model.
+   * - R3
+     - Ls ties rfin to ground at DC, and every other block input sits behind a coupling cap, so a DC sweep at a block input moves no device and gives no IIP3.
+     - blocks iip3
+     - Each device's gm3 comes from a DC sweep of its own gate bias around its operating point, weighted by its AC drive at 5 GHz.
+     - The gm3-fit test on a known cubic and the recorded two-tone transient come with the model.
+   * - R4
+     - With vb_lo near 0.85 V and a 0.45 V gate swing the peak reaches 1.30 V at tt and 1.40 to 1.45 V from gate to bulk at ss_cold. A bench LO that starts at a rail lifts one phase by 0.9 V.
+     - costs margin, oxide stress
+     - Gate swing about 0.35 V, the 1.32 V rule on every terminal pair at every corner, the bench LO starting at its mean, and every feed time constant at most 10 ns.
+     - The chain prints the largest quad terminal voltage over the whole run, held to 1.32 V by the project row gate_stress. The slow-cold crossing at 1.32 V is run once when the corners are closed.
+   * - R5
+     - With vcm at 0.35 V from a current in rppd, vcm reaches 0.38 V at wcs, leaving 0.04 V across the TIA tail at ss_cold. An upward excursion can cut the pair off and park both outputs at vdd.
+     - costs margin, lock-up risk
+     - vcm is 0.28 V at tt and held within 0.25 to 0.31 V at every corner. The bias mirrors lean against the resistor spread.
+     - tia_loop prints the tail and input devices' Vsd less Vdsat. tia_start shows power-up in 1 us and a start with both outputs at vdd, settling within 20 mV of vcm (project row tia_startup).
+   * - R6
+     - At ff_cold both tanks move by about +24 degrees and a wrapped phase difference reads 360 degrees, a false fail. A CM loop at -190 degrees at unity gain reads a margin of 350 degrees, a false pass.
+     - false pass or fail
+     - The balun deviation is 180 less the magnitude of the angle of V(lna_outp)/V(lna_outn) in (-180, 180]. Phase margin comes from the unwrapped loop phase referred to DC, and the gain margin is printed too.
+     - Known-answer tests: balun phases (+19, -161) and (-161, +19) both read 0 degrees, and a three-pole loop at -200 degrees at unity gain reads -20 degrees.
+   * - R7
+     - At tt the mixer noise equation gives 3.3 nV/rtHz at the gm input, while benches that see only Rf and the TIA give 0.94 nV/rtHz, so the DSB noise figure reads about 1.4 dB low. One square-wave factor for every source is also wrong.
+     - noise_figure optimistic by about 1.4 dB
+     - The model takes the gm stage's own RF .noise into the held-on quad, raises the TIA noise by (1 + 4 f_LO Cp Rf)^2 with Cp from an AC run, and applies pi^2/8 to the broadband terms only.
+     - The model test with those tt inputs, and the model-moving fault. Both come with the model.
+   * - R8
+     - The worst-corner budget summed to 26 dB, not 27, and left out the 10 MHz IF against the 20 MHz pole, which costs 1.0 to 1.35 dB. The worst corner came to 24.7 to 25.3 dB.
+     - conversion_gain at the limit
+     - The budget carries the IF pole and the detuning at the default code, with Rf about 700 ohm and Cf about 11 pF, for 26.6 dB at the worst corner.
+     - The chain at every corner (conversion_gain), and the TIA's closed-loop transimpedance at 10 MHz printed by the model when it comes.
+   * - R9
+     - A 1 ps maximum step forces 160,000 steps in the chain, and three faults in one configuration leave the model fault two waves at two cores. The estimate was 26 to 35 minutes on 8 cores.
+     - misses the 30 minute aim
+     - The chain uses tstep 10 ps with a 5 ps maximum step. The layout fault goes to the LNA's own configuration. CI wall time is recorded.
+     - The recorded CI times and the one-off comparison of the 5 ps step with 1 ps, both in the design notes.
+   * - R10
+     - At a loaded Q of 6 the flatness is within 1.04 dB at any detuning, so a reversed array, a dead switch or a search returning the worst code all pass. The fast cap corner had only three steps of pull-down.
+     - verification gap
+     - Capacitance rises with the code and the default code is 3, leaving four steps of pull-down. The trim search prints the resonance offset left after trim, held to one step by the project row trim_offset.
+     - trim at every corner with trim_offset, and the trim tests with the best code at each end of the range and with a reversed array.
+   * - R11
+     - Rf of 600 to 700 ohm needs Cf of 11 to 13 pF. With about 4.4 pF on each output, 60 degrees at 400 MHz needs about 19.5 mS per side in the output stage, 3.0 mA alone, leaving nothing of 3.1 mA for the input pair and CMFB.
+     - costs margin
+     - The TIA is budgeted at 4.5 mA, 13.1 mA in all against 20 mA.
+     - tia_loop at every corner printing unity-gain frequency and both margins, and the supply_current row at tt.
