@@ -63,3 +63,4 @@ Both runs used copies of the deck that ``signoff sim signoff/coquina_rx.toml cha
 CI time
 -------
 
+The whole ``signoff run signoff/coquina_rx.toml`` took 1 min 39 s of wall time with -j 8 and 4 min 59 s with -j 2 on this 8-core machine (9 min 35 s of CPU), well inside the 30 minute aim. The chain transient is the longest single run at about 1 min 30 s a corner.
