@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import stat
@@ -145,15 +146,24 @@ def test_peak_at_sweep_edge():
 
 # deck and simulation
 
-def test_deck_sets_code_bits_msb_first():
+def test_deck_steps_through_every_code():
     deck = trim.deck_text("header.spice", "cells.spice")
     blocks = deck.split("reset")[:-1]
     assert len(blocks) == 8
     for code, block in enumerate(blocks):
-        bits = {name: int(value) for name, value in re.findall(r"alterparam (trim_b\d)=(\d)", block)}
-        assert bits == {"trim_b2": code >> 2 & 1, "trim_b1": code >> 1 & 1, "trim_b0": code & 1}
+        assert re.findall(r"alterparam code=(\d)", block) == [str(code)]
     assert deck.count("wrdata") == 8
-    assert "{vdd*trim_b2}" in deck and "vsupply supply 0 {vdd}" in deck
+    assert "static_rx.inc" in deck
+
+
+def test_static_trim_pins_take_the_code_msb_first():
+    text = (trim.ROOT / "benches" / "static_rx.inc").read_text()
+    pins = dict(re.findall(r"^vtrim(\d) trim\d_source 0 \{(.*)\}$", text, re.MULTILINE))
+    assert sorted(pins) == ["0", "1", "2"]
+    for code in range(8):
+        for bit, expression in pins.items():
+            level = eval(expression, {"floor": math.floor, "vdd": 1.2, "code": code})
+            assert level == pytest.approx(1.2 * (code >> int(bit) & 1))
 
 
 def fake_ngspice(tmp_path, monkeypatch, script):
