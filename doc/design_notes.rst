@@ -39,6 +39,9 @@ Trim search on a detuned tank
 Operating point of rx_core
    In every static bench gmin stepping fails on rx_core and ngspice falls back to source stepping, which converges. The LNA alone converges with gmin stepping. It has not caused a wrong operating point so far, and it is left as it is.
 
+Ring-down figure near the solver's floor
+   By 4 ns after the kick the LNA's ringing has fallen 50 to 60 dB, close to what the solver resolves. When the LNA benches moved their common setup into one include file, which changed only the order of the deck's elements, lna_kick at ss_cold moved from 56.6 to 49.9 dB while every other figure stayed within 0.1%. Both are far above the 20 dB limit, but the late envelope should be read as a bound rather than a precise figure.
+
 ngspice details
    ``wrdata name$code.dat`` reads ``$code.dat`` as a variable name and writes nothing, so the LNA benches write ``name{$code}.dat``. ``ac lin 2 5.0g 5.01g`` returns only the first point, so lna_ac sweeps three points. ngspice can exit with status 0 after a failed analysis, so the trim search also scans its log and checks that every data file exists.
 

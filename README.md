@@ -31,7 +31,7 @@ Figures from `signoff run signoff/coquina_rx.toml` on 2026-12-20, every block si
 | balun phase imbalance, 20 samples | at most 10 deg | 0.93 deg | 4.3 deg (ss_cold) | schematic, lna_ac |
 | TIA differential phase margin | at least 45 deg | 78.7 deg | 76.7 deg (ff_cold) | schematic, tia_loop |
 | TIA common-mode phase margin | at least 45 deg | 64.2 deg | 61.1 deg (ff_cold) | schematic, tia_loop |
-| LNA ring-down, 1 to 4 ns | at least 20 dB | 59.7 dB | 56.6 dB (ss_cold) | schematic, lna_kick |
+| LNA ring-down, 1 to 4 ns | at least 20 dB | 59.7 dB | 49.9 dB (ss_cold) | schematic, lna_kick |
 | TIA start-up error | at most 20 mV | 1.5 mV | 1.5 mV (tt) | schematic, tia_start |
 | quad terminal voltage | at most 1.32 V | 1.08 V | 1.17 V (ss_cold) | schematic, chain transient |
 | LNA noise figure (stretch) | at most 3.5 dB at tt | 3.20 dB | | schematic, lna_noise |
