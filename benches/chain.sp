@@ -34,6 +34,7 @@ xcloadn outn 0 cap_cmim w=25.8u l=25.8u
 .save v(rfin) v(outp) v(outn) i(vsupply)
 .save v(xdut.xcore.xquad.gate_p) v(xdut.xcore.xquad.gate_n)
 .save v(xdut.xcore.gm_outp) v(xdut.xcore.gm_outn) v(xdut.xcore.if_p) v(xdut.xcore.if_n)
+.save v(xdut.xcore.lna_outp) v(xdut.xcore.lna_outn)
 
 .control
 tran 10p 160n 0 5p
@@ -41,14 +42,14 @@ set wr_singlescale
 set wr_vecnames
 let rf = v(rfin)
 let idd = -i(vsupply)
-let g1 = v(xdut.xcore.xquad.gate_p)
-let g2 = v(xdut.xcore.xquad.gate_n)
-let g3 = v(xdut.xcore.xquad.gate_p)
-let g4 = v(xdut.xcore.xquad.gate_n)
+let gate_p = v(xdut.xcore.xquad.gate_p)
+let gate_n = v(xdut.xcore.xquad.gate_n)
 let rfp = v(xdut.xcore.gm_outp)
 let rfn = v(xdut.xcore.gm_outn)
 let ifp = v(xdut.xcore.if_p)
 let ifn = v(xdut.xcore.if_n)
-wrdata chain.dat rf outp outn idd g1 g2 g3 g4 rfp rfn ifp ifn
+let tank_p = v(xdut.xcore.lna_outp)
+let tank_n = v(xdut.xcore.lna_outn)
+wrdata chain.dat rf outp outn idd gate_p gate_n rfp rfn ifp ifn tank_p tank_n
 .endc
 .end

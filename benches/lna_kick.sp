@@ -7,6 +7,10 @@ coquina-rx lna_kick, ringing of the lna tanks after a short kick at the port
 vrf rf_source 0 pwl(0 0 100p 0 102p 0.1 110p 0.1 112p 0)
 rrf rf_source rfin 50
 
+* by 4 ns the ringing is 50 to 60 dB below its peak, a few uV, which the sign-off reltol of 1e-4
+* leaves to the solver's error, so this bench alone runs at 1e-6
+.options reltol=1e-6
+
 .control
 tran 1p 5.1n 0 2p
 set wr_singlescale

@@ -13,8 +13,8 @@ noise v(xdut.lna_outp,xdut.lna_outn) vrf lin 1 5g 5g 1
 let input = inoise_spectrum
 let output = onoise_spectrum
 let source = onoise_rrf
-let m2 = onoise_n.xdut.xlna.xm2.nsg13_lv_nmos
-let load = onoise_n.xdut.xlna.xrlp.nr1
-wrdata lna_noise.dat input output source m2 load
+* names inside xlna change when the core is extracted, so rppd noise is checked on the gm stage's gate feed
+let rppd = onoise_n.xdut.xgm.xrbp.nr1
+wrdata lna_noise.dat input output source rppd
 .endc
 .end

@@ -17,12 +17,12 @@ MIN_POINTS = 2000
 MAX_STEP = 0.25 / F_RF
 TIME_TOLERANCE = 1e-13
 
-# switch terminals and gate, bulks at 0 V
+# gate and terminals of each quad switch, bulks at 0 V
 SWITCHES = (
-    ("g1", "rfp", "ifp"),
-    ("g2", "rfp", "ifn"),
-    ("g3", "rfn", "ifn"),
-    ("g4", "rfn", "ifp"),
+    ("gate_p", "rfp", "ifp"),
+    ("gate_n", "rfp", "ifn"),
+    ("gate_p", "rfn", "ifn"),
+    ("gate_n", "rfn", "ifp"),
 )
 
 

@@ -145,24 +145,47 @@ def noise_figure_db(input_density, output_density, source_density):
 
 
 def share_pct(part_density, total_density):
-    if not total_density > 0:
+    """Share of the output noise power from one device, in percent."""
+    if not (math.isfinite(total_density) and total_density > 0):
         raise DataError("total noise is not positive")
+    if not (math.isfinite(part_density) and part_density > 0):
+        raise DataError("the device makes no noise")
+    if part_density > total_density:
+        raise DataError("one device makes more noise than the total")
     return 100 * (part_density / total_density) ** 2
 
 
-def measure_noise(data, path="data"):
+def single_points(data, names, path="data"):
     values = {}
-    for name in ("input", "output", "source", "m2", "load"):
+    for name in names:
         trace = real_trace(data, name, path)
         if trace.size != 1:
             raise DataError(f"{path}: vector {name} has {trace.size} points, not one")
         values[name] = float(trace[0])
-    if not values["load"] > 0:
-        raise DataError(f"{path}: the rppd load makes no noise")
-    return {
-        "nf_db": noise_figure_db(values["input"], values["output"], values["source"]),
-        "m2_share_pct": share_pct(values["m2"], values["output"]),
-    }
+    return values
+
+
+def measure_noise(data, path="data"):
+    """Noise figure from the bench's port quantities alone. The rppd vector
+    is one resistor's part of the output noise, named so that it survives
+    extraction of the LNA."""
+    values = single_points(data, ("input", "output", "source", "rppd"), path)
+    if not values["rppd"] > 0:
+        raise DataError(f"{path}: the rppd resistor makes no noise")
+    return {"nf_db": noise_figure_db(values["input"], values["output"], values["source"])}
+
+
+def measure_noise_parts(data, path="data"):
+    """Shares of the LNA's CG and CS devices in the output noise, which need
+    the schematic's device names."""
+    values = single_points(data, ("output", "m1", "m2"), path)
+    figures = {}
+    for device in ("m1", "m2"):
+        try:
+            figures[f"{device}_share_pct"] = share_pct(values[device], values["output"])
+        except DataError as error:
+            raise DataError(f"{path}: {device}: {error}") from None
+    return figures
 
 
 # ringing after a kick
@@ -225,14 +248,17 @@ def measure_kick(data, path="data"):
 
 # benches
 
-def read_sp(run_dir):
-    return {code: read_wrdata(run_dir / f"lna_sp_code{code}.dat") for code in CODES}
+def read_sweeps(run_dir, bench):
+    return {code: read_wrdata(run_dir / f"{bench}_code{code}.dat") for code in CODES}
 
 
 BENCHES = {
-    "lna_sp": lambda run_dir: {"s11_db": worst_s11_db(read_sp(run_dir))},
+    "lna_sp": lambda run_dir: {"s11_db": worst_s11_db(read_sweeps(run_dir, "lna_sp"))},
+    "lna_match": lambda run_dir: {"s11_db": worst_s11_db(read_sweeps(run_dir, "lna_match"))},
     "lna_ac": lambda run_dir: measure_ac(read_wrdata(run_dir / "lna_ac.dat"), "lna_ac.dat"),
     "lna_noise": lambda run_dir: measure_noise(read_wrdata(run_dir / "lna_noise.dat"), "lna_noise.dat"),
+    "lna_noise_parts": lambda run_dir: measure_noise_parts(read_wrdata(run_dir / "lna_noise_parts.dat"),
+                                                           "lna_noise_parts.dat"),
     "lna_kick": lambda run_dir: measure_kick(read_wrdata(run_dir / "lna_kick.dat"), "lna_kick.dat"),
 }
 

@@ -10,7 +10,7 @@ import postfiles
 
 CASES = Path(__file__).parent / "cases"
 
-NAMES = ("time", "rf", "outp", "outn", "idd", "g1", "g2", "g3", "g4", "rfp", "rfn", "ifp", "ifn")
+NAMES = ("time", "rf", "outp", "outn", "idd", "gate_p", "gate_n", "rfp", "rfn", "ifp", "ifn", "tank_p", "tank_n")
 
 
 def uneven_time(start=0.0, stop=160e-9, fine=2e-12, coarse=7e-12):
@@ -42,14 +42,14 @@ def record(time, rf_amplitude=0.01, if_amplitude=0.2, harmonic=0.006, lo_leak=0.
         "outp": vcm + common + output / 2,
         "outn": vcm + common - output / 2,
         "idd": 12e-3 + 3e-3 * np.sin(if_phase),
-        "g1": 0.8 + 0.35 * lo,
-        "g2": 0.8 - 0.35 * lo,
-        "g3": 0.8 + 0.35 * lo,
-        "g4": 0.8 - 0.35 * lo,
+        "gate_p": 0.8 + 0.35 * lo,
+        "gate_n": 0.8 - 0.35 * lo,
         "rfp": vcm + 0.02 * lo,
         "rfn": vcm - 0.02 * lo,
         "ifp": vcm + 0.001 * lo,
         "ifn": vcm - 0.001 * lo,
+        "tank_p": 1.2 + 0.03 * np.cos(2 * math.pi * chain.F_RF * time),
+        "tank_n": 1.2 - 0.03 * np.cos(2 * math.pi * chain.F_RF * time),
     }
 
 
@@ -121,7 +121,7 @@ def test_idd_must_be_positive(time):
 # gate stress
 
 def set_sample(data, index, **values):
-    for name in ("g1", "g2", "g3", "g4"):
+    for name in ("gate_p", "gate_n"):
         data[name][index] = 0.8
     for name in ("rfp", "rfn", "ifp", "ifn"):
         data[name][index] = 0.28
@@ -129,27 +129,40 @@ def set_sample(data, index, **values):
         data[name][index] = value
 
 
-def stress_vgb_switch1(stress):
-    return {"g1": stress}
+# each sets one sample so that exactly one voltage of one switch, or of one
+# gate's pair of switches, reaches the stress, and every other stays below it
+
+def stress_vgb_gate_p(stress):
+    return {"gate_p": stress}
 
 
-def stress_vds_switch4(stress):
+def stress_vgb_gate_n(stress):
+    return {"gate_n": stress}
+
+
+def stress_vds_rfn(stress):
     return {"rfn": 0.28 + stress}
 
 
 def stress_vgd_switch2(stress):
-    return {"ifn": 0.8 - stress}
+    return {"gate_n": 1.0, "ifn": 1.0 - stress}
 
 
 def stress_vgs_switch3(stress):
-    return {"g3": 1.0, "rfn": 1.0 - stress}
+    return {"gate_p": 1.0, "rfn": 1.0 - stress}
+
+
+def stress_negative_vgs_gate_n(stress):
+    return {"gate_n": 0.28 - stress}
 
 
 @pytest.mark.parametrize("first, second", [
-    (stress_vgb_switch1, stress_vds_switch4),
-    (stress_vds_switch4, stress_vgb_switch1),
+    (stress_vgb_gate_p, stress_vds_rfn),
+    (stress_vds_rfn, stress_vgb_gate_p),
     (stress_vgd_switch2, stress_vgs_switch3),
     (stress_vgs_switch3, stress_vgd_switch2),
+    (stress_vgb_gate_n, stress_negative_vgs_gate_n),
+    (stress_negative_vgs_gate_n, stress_vgb_gate_n),
 ])
 def test_gate_stress_worst_in_both_orders(time, first, second):
     start_up = int(np.searchsorted(time, 1e-9))
@@ -167,10 +180,11 @@ def test_gate_stress_of_plain_swing(time):
 
 # missing or garbled input
 
-def test_missing_column(time):
+@pytest.mark.parametrize("name", ["gate_p", "gate_n", "rfn", "ifp"])
+def test_missing_column(time, name):
     data = record(time)
-    del data["g4"]
-    with pytest.raises(DataError, match="g4"):
+    del data[name]
+    with pytest.raises(DataError, match=name):
         chain.measure(data)
 
 
@@ -183,7 +197,7 @@ def test_value_not_finite(time):
 
 def test_stress_not_finite_before_window(time):
     data = record(time)
-    data["g2"][10] = np.inf
+    data["gate_n"][10] = np.inf
     with pytest.raises(DataError):
         chain.measure(data)
 

@@ -104,6 +104,23 @@ def test_s11_post_fails_without_a_code(tmp_path):
     assert "lna_sp_code7.dat" in result.stderr
 
 
+def test_s11_match_post_reads_its_own_files(tmp_path):
+    for code in rf.CODES:
+        write_wrdata(tmp_path / f"lna_match_code{code}.dat", sweep(75 if code == 0 else 50 + 5j))
+        write_wrdata(tmp_path / f"lna_sp_code{code}.dat", sweep(50 + 5j))
+    result = run_post("lna_match", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert printed(result) == {"s11_db": pytest.approx(reflection_db(75), abs=1e-4)}
+
+
+def test_s11_match_post_fails_without_a_code(tmp_path):
+    for code in rf.CODES[1:]:
+        write_wrdata(tmp_path / f"lna_match_code{code}.dat", sweep(50 + 5j))
+    result = run_post("lna_match", tmp_path)
+    assert result.returncode != 0
+    assert "lna_match_code0.dat" in result.stderr
+
+
 def test_s11_post_fails_on_garbled_file(tmp_path):
     for code in rf.CODES:
         write_wrdata(tmp_path / f"lna_sp_code{code}.dat", sweep(50 + 5j))
@@ -189,7 +206,7 @@ def test_balun_post_fails_without_file(tmp_path):
 
 # noise
 
-def noise_record(factor, kelvin=300.15, gain=6.0, m2_fraction=0.3):
+def noise_record(factor, kelvin=300.15, gain=6.0, rppd=1e-10):
     source = 4 * K * kelvin * 50
     input_density = math.sqrt(source + (factor - 1) * 4 * K * rf.T0 * 50)
     output = input_density * gain
@@ -198,8 +215,7 @@ def noise_record(factor, kelvin=300.15, gain=6.0, m2_fraction=0.3):
         "input": np.array([input_density]),
         "output": np.array([output]),
         "source": np.array([math.sqrt(source) * gain]),
-        "m2": np.array([output * math.sqrt(m2_fraction)]),
-        "load": np.array([1e-10]),
+        "rppd": np.array([rppd]),
     }
 
 
@@ -222,8 +238,8 @@ def test_noise_source_is_taken_at_circuit_temperature():
     assert rf.measure_noise(cold)["nf_db"] == pytest.approx(10 * math.log10(expected), abs=1e-6)
 
 
-def test_m2_share():
-    assert rf.measure_noise(noise_record(2.0, m2_fraction=0.25))["m2_share_pct"] == pytest.approx(25, abs=1e-9)
+def test_noise_figure_only():
+    assert sorted(rf.measure_noise(noise_record(2.0))) == ["nf_db"]
 
 
 def test_noise_source_must_be_the_50_ohm_source():
@@ -233,9 +249,22 @@ def test_noise_source_must_be_the_50_ohm_source():
         rf.measure_noise(data)
 
 
-def test_noise_silent_load_fails():
+def test_noise_source_cannot_make_all_noise():
     data = noise_record(2.0)
-    data["load"] = np.array([0.0])
+    data["source"] = data["output"].copy()
+    with pytest.raises(DataError, match="source"):
+        rf.measure_noise(data)
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-10])
+def test_noise_silent_rppd_fails(value):
+    with pytest.raises(DataError, match="rppd"):
+        rf.measure_noise(noise_record(2.0, rppd=value))
+
+
+def test_noise_without_rppd_vector_fails():
+    data = noise_record(2.0)
+    del data["rppd"]
     with pytest.raises(DataError, match="rppd"):
         rf.measure_noise(data)
 
@@ -248,15 +277,79 @@ def test_noise_needs_one_point():
 
 
 def test_noise_post(tmp_path):
-    write_wrdata(tmp_path / "lna_noise.dat", noise_record(10 ** 0.3, m2_fraction=0.2))
+    write_wrdata(tmp_path / "lna_noise.dat", noise_record(10 ** 0.3))
     result = run_post("lna_noise", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert printed(result) == {"nf_db": pytest.approx(3.0, abs=1e-4), "m2_share_pct": pytest.approx(20, abs=1e-3)}
+    assert printed(result) == {"nf_db": pytest.approx(3.0, abs=1e-4)}
 
 
-def test_noise_post_fails_on_nan(tmp_path):
-    (tmp_path / "lna_noise.dat").write_text((CASES / "lna_noise_nan.dat").read_text())
+@pytest.mark.parametrize("name", ["lna_noise_nan.dat", "lna_noise_old_vectors.dat"])
+def test_noise_post_fails_on_bad_file(tmp_path, name):
+    (tmp_path / "lna_noise.dat").write_text((CASES / name).read_text())
     result = run_post("lna_noise", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+# noise shares on the schematic
+
+def parts_record(m1_fraction, m2_fraction, output=4e-8):
+    return {
+        "frequency": np.array([5e9]),
+        "output": np.array([output]),
+        "m1": np.array([output * math.sqrt(m1_fraction)]),
+        "m2": np.array([output * math.sqrt(m2_fraction)]),
+    }
+
+
+@pytest.mark.parametrize("m1_fraction, m2_fraction", [(0.02, 0.3), (0.3, 0.02)])
+def test_noise_shares_known_in_both_orders(m1_fraction, m2_fraction):
+    figures = rf.measure_noise_parts(parts_record(m1_fraction, m2_fraction))
+    assert figures == {"m1_share_pct": pytest.approx(100 * m1_fraction, abs=1e-9),
+                       "m2_share_pct": pytest.approx(100 * m2_fraction, abs=1e-9)}
+
+
+def test_noise_share_is_of_power():
+    # half the output density is a quarter of its power
+    data = parts_record(0.1, 0.1)
+    data["m2"] = data["output"] / 2
+    assert rf.measure_noise_parts(data)["m2_share_pct"] == pytest.approx(25, abs=1e-9)
+
+
+def test_noise_share_above_total_fails():
+    data = parts_record(0.1, 0.1)
+    data["m1"] = data["output"] * 1.01
+    with pytest.raises(DataError, match="m1"):
+        rf.measure_noise_parts(data)
+
+
+@pytest.mark.parametrize("device", ["m1", "m2"])
+def test_noise_silent_device_fails(device):
+    data = parts_record(0.1, 0.1)
+    data[device] = np.array([0.0])
+    with pytest.raises(DataError, match=f"{device}: the device makes no noise"):
+        rf.measure_noise_parts(data)
+
+
+@pytest.mark.parametrize("device", ["m1", "m2", "output"])
+def test_noise_parts_missing_vector_fails(device):
+    data = parts_record(0.1, 0.1)
+    del data[device]
+    with pytest.raises(DataError, match=device):
+        rf.measure_noise_parts(data)
+
+
+def test_noise_parts_post(tmp_path):
+    write_wrdata(tmp_path / "lna_noise_parts.dat", parts_record(0.04, 0.2))
+    result = run_post("lna_noise_parts", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert printed(result) == {"m1_share_pct": pytest.approx(4, abs=1e-3),
+                               "m2_share_pct": pytest.approx(20, abs=1e-3)}
+
+
+def test_noise_parts_post_fails_on_garbled_file(tmp_path):
+    (tmp_path / "lna_noise_parts.dat").write_text((CASES / "lna_noise_parts_garbled.dat").read_text())
+    result = run_post("lna_noise_parts", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
 

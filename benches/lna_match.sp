@@ -1,0 +1,52 @@
+coquina-rx lna_match, input reflection of the lna core alone at every trim code
+.include spice/gm.spice
+
+.param code=3
+
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 1
+
+vrf rf_source 0 dc 0 ac 1
+rrf rf_source rfin 50
+
+* lumped inductors off the drawn core, as in rx_core
+xls rfin 0 inductor l=3.3n
+xlp vdd lna_outp inductor l=1.05n
+xln vdd lna_outn inductor l=0.525n
+
+* bias currents from sources with 1 meg and 1 pf
+ilna 0 ib_lna 100u
+rlna ib_lna 0 1meg
+clna ib_lna 0 1p
+igm 0 ib_gm 100u
+rgm ib_gm 0 1meg
+cgm ib_gm 0 1p
+
+* trim2 is the msb
+vtrim2 trim2_source 0 {vdd*floor(code/4)}
+vtrim1 trim1_source 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vtrim0 trim0_source 0 {vdd*(code-2*floor(code/2))}
+rtrim2 trim2_source trim2 1k
+rtrim1 trim1_source trim1 1k
+rtrim0 trim0_source trim0 1k
+
+xdut rfin lna_outp lna_outn ib_lna trim2 trim1 trim0 vdd 0 lna
+
+* gm stage as the load, each output into about 50 ohm as an on switch of the running quad
+xload lna_outp lna_outn gm_outp gm_outn ib_gm vdd 0 gm
+xrquadp gm_outp 0 0 rppd w=10u l=2u
+xrquadn gm_outn 0 0 rppd w=10u l=2u
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach code 0 1 2 3 4 5 6 7
+  alterparam code = $code
+  reset
+  ac lin 21 4.9g 5.1g
+  let source = v(rf_source)
+  let port = v(rfin)
+  wrdata lna_match_code{$code}.dat source port
+end
+.endc
+.end
