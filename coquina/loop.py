@@ -20,6 +20,9 @@ TIME_TOLERANCE = 1e-12
 
 OP_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
+# tail, input pair, output devices and their current sources
+HEADROOM_DEVICES = ("tail", "pair_p", "pair_n", "output_p", "output_n", "source_p", "source_n")
+
 
 def return_ratio(forward_voltage, probe_current):
     """Loop gain at the probe from two AC runs of a probe made of a voltage
@@ -177,6 +180,12 @@ def headroom_mv(values, devices, path="op"):
     return worst
 
 
+def op_value(values, name, path="op"):
+    if name not in values:
+        raise DataError(f"{path}: no {name}")
+    return values[name]
+
+
 def transimpedance_ohm(frequency, difference, at=F_IF):
     """Magnitude of the output difference at one frequency, interpolated on
     log frequency; the deck drives 0.5 A into each input in antiphase."""
@@ -204,7 +213,11 @@ def measure_loop(run_dir):
     values = read_op(path)
     figures["tail_headroom_mv"] = headroom_mv(values, ["tail"], path)
     figures["pair_headroom_mv"] = headroom_mv(values, ["pair_p", "pair_n"], path)
+    figures["output_headroom_mv"] = headroom_mv(values, ["output_p", "output_n", "source_p", "source_n"],
+                                                path)
     figures["cmfb_tail_headroom_mv"] = headroom_mv(values, ["cmfb_tail"], path)
+    figures["headroom_mv"] = headroom_mv(values, HEADROOM_DEVICES, path)
+    figures["vcm_v"] = op_value(values, "vcm_level", path)
 
     path = Path(run_dir) / "loop_zt.dat"
     data = read_wrdata(path)

@@ -1,7 +1,7 @@
 .subckt gm inp inn outp outn ib_gm vdd vss
 
-* gate bias replica, 1/15 of one side
-xmb ib_gm ib_gm vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+* gate bias replica, 1/21 of one side
+xmb ib_gm ib_gm vss vss sg13_lv_nmos w=3.5u l=0.13u ng=1
 
 * input coupling, 1 pf against about 0.1 pf of gate
 xcinp inp gp cap_cmim w=26u l=26u
@@ -10,13 +10,14 @@ xcinn inn gn cap_cmim w=26u l=26u
 xrbp ib_gm gp vss rppd w=1u l=30u
 xrbn ib_gm gn vss rppd w=1u l=30u
 
-* pair, 1.5 mA and about 15 mS a side
+* pair, 2.1 mA and about 21 mS a side. The extra current buys gm at the same width, so the tanks
+* see the same gate load and the conversion gain keeps its margin at ss_hot after extraction.
 xm1 dp gp vss vss sg13_lv_nmos w=75u l=0.13u ng=15
 xm2 dn gn vss vss sg13_lv_nmos w=75u l=0.13u ng=15
 
-* pmos loads, gates at the drains' common mode
-xm3 dp pg vdd vdd sg13_lv_pmos w=160u l=0.2u ng=32
-xm4 dn pg vdd vdd sg13_lv_pmos w=160u l=0.2u ng=32
+* pmos loads, gates at the drains' common mode, widened with the current to hold the drains
+xm3 dp pg vdd vdd sg13_lv_pmos w=240u l=0.2u ng=48
+xm4 dn pg vdd vdd sg13_lv_pmos w=240u l=0.2u ng=48
 xrcp dp pg vss rppd w=1u l=40u
 xrcn dn pg vss rppd w=1u l=40u
 

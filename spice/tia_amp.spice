@@ -1,31 +1,33 @@
 .subckt tia_amp inp inn outp outn cms vcm ib_tia vdd vss
 
-* pmos mirror from ib_tia, 5 um fingers at 20 uA each
-xmb ib_tia ib_tia vdd vdd sg13_lv_pmos w=25u l=0.3u ng=5
-* tail 0.8 mA, wide so that it stays saturated near 0.2 V at ss_cold
-xmt tail ib_tia vdd vdd sg13_lv_pmos w=200u l=0.3u ng=40
+* pmos mirror from ib_tia, 5 um fingers at 10 uA each. The low density keeps vdsat low, so the
+* tail stays about 80 mV out of triode at ss_hot with the pair's sources near 0.82 V.
+xmb ib_tia ib_tia vdd vdd sg13_lv_pmos w=50u l=0.3u ng=10
+* tail 0.8 mA
+xmt tail ib_tia vdd vdd sg13_lv_pmos w=400u l=0.3u ng=80
 * output sources 1.4 mA a side, for about 20 mS in the output devices
-xmsp outp ib_tia vdd vdd sg13_lv_pmos w=350u l=0.3u ng=70
-xmsn outn ib_tia vdd vdd sg13_lv_pmos w=350u l=0.3u ng=70
+xmsp outp ib_tia vdd vdd sg13_lv_pmos w=700u l=0.3u ng=140
+xmsn outn ib_tia vdd vdd sg13_lv_pmos w=700u l=0.3u ng=140
 * cmfb tail 0.2 mA
-xmct ctail ib_tia vdd vdd sg13_lv_pmos w=50u l=0.3u ng=10
+xmct ctail ib_tia vdd vdd sg13_lv_pmos w=100u l=0.3u ng=20
 
 * 40 uA bleed into each first-stage node. With the pair and its loads cut off, the bleed lifts
 * the output devices' gates and pulls both outputs off vdd; without it the amplifier stays latched there.
-xmbp xp ib_tia vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2
-xmbn xn ib_tia vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2
+xmbp xp ib_tia vdd vdd sg13_lv_pmos w=20u l=0.3u ng=4
+xmbn xn ib_tia vdd vdd sg13_lv_pmos w=20u l=0.3u ng=4
 
 * input pair, wide for a small |vgs| (tail headroom at vcm = 0.31 V), wells on the tail
 xm1 xn inp tail tail sg13_lv_pmos w=128u l=0.2u ng=32
 xm2 xp inn tail tail sg13_lv_pmos w=128u l=0.2u ng=32
 
-* first-stage loads, 34 fingers on the diode's 8, so that the cmfb pair balances at tt
-xmlp xp ncm vss vss sg13_lv_nmos w=34u l=0.2u ng=34
-xmln xn ncm vss vss sg13_lv_nmos w=34u l=0.2u ng=34
+* first-stage loads, 35 fingers on the diode's 8, so that the cmfb pair balances at tt
+xmlp xp ncm vss vss sg13_lv_nmos w=35u l=0.2u ng=35
+xmln xn ncm vss vss sg13_lv_nmos w=35u l=0.2u ng=35
 
-* output devices, short and wide for gm at 0.28 V of vds
-xm3p outp xp vss vss sg13_lv_nmos w=150u l=0.13u ng=30
-xm3n outn xn vss vss sg13_lv_nmos w=150u l=0.13u ng=30
+* output devices, short and wide for gm at 0.28 V of vds. The width also keeps vgs low, which
+* sets the pair's drains and keeps the pair over 50 mV out of triode with vcm down at 0.24 V.
+xm3p outp xp vss vss sg13_lv_nmos w=270u l=0.13u ng=54
+xm3n outn xn vss vss sg13_lv_nmos w=270u l=0.13u ng=54
 
 * miller compensation, 1.15 pF for a 400 MHz loop, 150 ohm to put the zero in the left half plane
 xccp zp outp cap_cmim w=27.7u l=27.7u

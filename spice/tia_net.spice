@@ -1,12 +1,13 @@
 .subckt tia_net inp inn outp outn cms vss
 
-* feedback, 700 ohm and 11 pF for a pole at 20.7 MHz
-xrfp inp outp vss rppd w=4u l=10.5u
-xrfn inn outn vss rppd w=4u l=10.5u
-xcfp1 inp outp cap_cmim w=60.5u l=60.5u
-xcfp2 inp outp cap_cmim w=60.5u l=60.5u
-xcfn1 inn outn cap_cmim w=60.5u l=60.5u
-xcfn2 inn outn cap_cmim w=60.5u l=60.5u
+* feedback, 880 ohm and 8.6 pF for a pole at 21 MHz. Rf is raised for gain, which costs no
+* current and lowers the feedback factor, so the loop keeps its margins.
+xrfp inp outp vss rppd w=4u l=13.5u
+xrfn inn outn vss rppd w=4u l=13.5u
+xcfp1 inp outp cap_cmim w=53.5u l=53.5u
+xcfp2 inp outp cap_cmim w=53.5u l=53.5u
+xcfn1 inn outn cap_cmim w=53.5u l=53.5u
+xcfn2 inn outn cap_cmim w=53.5u l=53.5u
 
 * 2 pF input shunt, 16 ohm at 5 GHz, sets the loop's feedback factor near 0.8
 xcip inp vss cap_cmim w=36.5u l=36.5u

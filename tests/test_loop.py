@@ -188,6 +188,27 @@ def test_return_ratio_zeros_are_closed_loop_poles():
     assert np.allclose((1 + result) * (y11 + y22 + 2 * y21), y11 + y12 + y21 + y22, rtol=1e-9)
 
 
+# Vds and Vdsat of each device, pmos signs as ngspice may print them
+OPERATING_POINT = {
+    "tail": (0.39, 0.19),
+    "pair_p": (0.25, 0.17),
+    "pair_n": (0.24, 0.17),
+    "output_p": (0.28, 0.17),
+    "output_n": (0.28, 0.165),
+    "source_p": (-0.92, -0.19),
+    "source_n": (-0.91, -0.19),
+    "cmfb_tail": (0.44, 0.19),
+}
+
+
+def write_op(path, devices, vcm=0.28):
+    lines = []
+    for device, (vds, vdsat) in devices.items():
+        lines += [f"{device}_vds = {vds:.6e}", f"{device}_vdsat = {vdsat:.6e}"]
+    lines.append(f"vcm_level = {vcm:.6e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
 DM = (300.0, 200.0, 2e3, 1e-12)
 CM = (60.0, 200.0, 5e3, 2e-12)
 
@@ -210,12 +231,7 @@ def write_loop_run(run_dir, frequency, dm=DM, cm=CM):
                        "probe_p": current, "probe_n": sign * current}
             write_table(run_dir / f"loop_{mode}_{injection}.dat", frequency, columns)
 
-    (run_dir / "loop_op.txt").write_text(
-        "tail_vds = 3.9e-01\ntail_vdsat = 1.9e-01\n"
-        "pair_p_vds = 2.5e-01\npair_p_vdsat = 1.7e-01\n"
-        "pair_n_vds = 2.4e-01\npair_n_vdsat = 1.7e-01\n"
-        "cmfb_tail_vds = 4.4e-01\ncmfb_tail_vdsat = 1.9e-01\n"
-        "vcm = 2.8e-01\n")
+    write_op(run_dir / "loop_op.txt", OPERATING_POINT)
 
     transimpedance_frequency = sweep(1e6, 1e8, 20)
     difference = 700 / (1 + 1j * transimpedance_frequency / 20e6)
@@ -252,7 +268,10 @@ def test_measure_loop_splits_modes(loop_run):
 
     assert figures["tail_headroom_mv"] == pytest.approx(200.0, abs=1e-6)
     assert figures["pair_headroom_mv"] == pytest.approx(70.0, abs=1e-6)
+    assert figures["output_headroom_mv"] == pytest.approx(110.0, abs=1e-6)
     assert figures["cmfb_tail_headroom_mv"] == pytest.approx(250.0, abs=1e-6)
+    assert figures["headroom_mv"] == pytest.approx(70.0, abs=1e-6)
+    assert figures["vcm_v"] == pytest.approx(0.28, abs=1e-9)
     assert figures["zt_ohm"] == pytest.approx(700 / math.sqrt(1.25), rel=2e-3)
 
 
@@ -281,6 +300,42 @@ def test_headroom_uses_magnitudes():
 def test_headroom_needs_both_values():
     with pytest.raises(DataError, match="tail_vdsat"):
         loop.headroom_mv({"tail_vds": 0.39}, ["tail"])
+
+
+@pytest.mark.parametrize("first, second", [("tail", "output_n"), ("output_n", "tail"),
+                                           ("pair_p", "source_n"), ("source_n", "pair_p")])
+def test_headroom_figure_takes_the_worst_device(tmp_path, first, second):
+    # the first device is 40 mV out of triode and the second 55 mV, every other one 100 mV or more
+    devices = dict(OPERATING_POINT)
+    devices["pair_n"] = (0.30, 0.17)
+    devices[first] = (0.24, 0.20)
+    devices[second] = (-0.255, -0.20) if second.startswith("source") else (0.255, 0.20)
+    write_loop_run(tmp_path, sweep(stop=1e10, per_decade=20), DM_DELAYED, CM_DELAYED)
+    write_op(tmp_path / "loop_op.txt", devices)
+    assert loop.measure_loop(tmp_path)["headroom_mv"] == pytest.approx(40.0, abs=1e-6)
+
+
+def test_headroom_figure_ignores_the_cmfb_tail(loop_run):
+    devices = dict(OPERATING_POINT, cmfb_tail=(0.21, 0.2))
+    write_op(loop_run / "loop_op.txt", devices)
+    figures = loop.measure_loop(loop_run)
+    assert figures["cmfb_tail_headroom_mv"] == pytest.approx(10.0, abs=1e-6)
+    assert figures["headroom_mv"] == pytest.approx(70.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("missing", ["output_n_vdsat", "source_p_vds", "vcm_level"])
+def test_operating_point_entry_missing(loop_run, missing):
+    path = loop_run / "loop_op.txt"
+    lines = [line for line in path.read_text().splitlines() if not line.startswith(missing + " ")]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(DataError, match=missing):
+        loop.measure_loop(loop_run)
+
+
+def test_operating_point_entry_garbled(loop_run):
+    (loop_run / "loop_op.txt").write_text((CASES / "loop_op_unit.txt").read_text())
+    with pytest.raises(DataError, match="output_p_vds is not a number"):
+        loop.measure_loop(loop_run)
 
 
 def test_garbled_operating_point():
@@ -426,8 +481,9 @@ def test_post_prints_loop_figures(loop_run):
     figures = printed(result)
     assert sorted(figures) == sorted([
         "pm_deg", "ugf_mhz", "gm_db", "cm_pm_deg", "cm_ugf_mhz", "cm_gm_db",
-        "tail_headroom_mv", "pair_headroom_mv", "cmfb_tail_headroom_mv", "zt_ohm"])
-    assert figures["pair_headroom_mv"] == pytest.approx(70.0, abs=1e-3)
+        "tail_headroom_mv", "pair_headroom_mv", "output_headroom_mv", "cmfb_tail_headroom_mv",
+        "headroom_mv", "vcm_v", "zt_ohm"])
+    assert figures["headroom_mv"] == pytest.approx(70.0, abs=1e-3)
 
 
 def test_post_prints_start_figure(tmp_path):
