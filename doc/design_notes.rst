@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep each design failure met while building the receiver, with its cause and fix, and the one-off runs that the benches in CI do not repeat. Every figure is from the schematic at tt unless it says otherwise, and each note names the run that gave it. Scratch decks are copies of the named bench under build/, run with ngspice directly, and are not kept.
+These notes keep each design failure met while building the receiver, with its cause and fix, and the one-off runs that the benches in CI do not repeat. Each note names the run that gave its figures and says whether the LNA in it was the schematic or the extracted layout. Figures in the first section are from the schematic at tt unless it says otherwise. Scratch decks are copies of the named bench under build/, run with ngspice directly, and are not kept.
 
 First cut at the typical corner
 -------------------------------
@@ -63,7 +63,219 @@ Both runs used copies of the deck that ``signoff sim signoff/coquina_rx.toml cha
      - lna_outp and lna_outn saved, and the differential tank voltage fitted at 5.010 GHz against the RF port voltage over 60 to 160 ns
      - 17.68 dB in the chain against 17.82 dB from ``signoff sim signoff/coquina_rx.toml lna_ac --corner tt --samples 0`` (0.14 dB, within 0.5 dB)
 
+Corners and the drawn core
+--------------------------
+
+Conversion gain margin at ss_hot
+   The first cut read 26.0 dB at ss_hot, because the gm stage's current fell to 1.34 mA a side there (13.8 mS) and Rf was 700 ohm. Rf at 900 ohm alone gave 27.96 dB, and Rf with the gm current raised by 1.4 gave 29.46 dB (chain by ``signoff sim`` at ss_hot on the schematic, with the LNA of the first cut). The design keeps the gm stage's width, so the tanks see the same gate load, runs it at 2.1 mA a side, and uses Rf of 880 ohm with Cf of 8.6 pF, which holds the pole at 20.0 MHz (tia_loop's transimpedance sweep at tt). Supply current rose from 12.9 to 14.7 mA at tt.
+
+TIA tail at 46 mV from triode
+   The TIA tail had 46 mV of Vsd less Vdsat at ss_hot and 54 mV at ss_cold, because its mirror ran 20 uA a finger and its Vdsat was about 0.21 V. Twice the mirror width at the same current, 10 uA a finger, gives 77 mV at ss_hot (tia_loop by ``signoff sim`` at each corner).
+
+TIA input pair at 19 mV from triode at the ss_bcs crossing
+   With bcs resistors vcm falls to 0.237 V, which pulls the pair's sources down while the first-stage nodes stay at the output devices' Vgs. Wider output devices (270 um) lower that Vgs, so the first-stage nodes drop by 40 mV and the pair keeps 59 mV (tia_loop by ``signoff sim benches/oneoff.toml`` at ss_bcs).
+
+TIA common-mode offset of 5.5 mV
+   The wider output devices lowered the Vds of the first-stage loads, and tia_start read 5.5 mV at tt. 35 load fingers on the diode's 8, in place of 34, bring the offset within 1 mV (tia_start by ``signoff sim`` at each corner).
+
+Drawn core below its minimum areas and latch-up distances
+   The first layout failed the kit's DRC on three counts. One-column via stacks on the cascode drains were 0.14 um2 against a 0.144 um2 minimum, so every stack is 2 by 2. NMOS devices lay more than 20 um from a pSD tie (LU.b), so each trim unit has a tap under its vss rail and a tie strip runs under M1 and M2. Half of a 5.125 um finger is off the 5 nm grid, so every drawn coordinate is snapped to 5 nm.
+
+Gates of M1 to M4 open in LVS
+   The Metal1 gate exits stopped at the device edge, 0.275 um short of the PCell's gate strap. The exits now overlap the strap.
+
+Tanks detuned on the extracted core
+   With the fixed tank caps sized on the schematic, the extracted core inside rx_core put both tanks at 4.914 GHz at code 3, and the trim search picked code 2 at tt. xcfp went from 20.74 to 20.19 um and xcfn from 30.52 to 29.78 um, each from its own tank's resonance, which puts the CG tank at 4.9996 GHz and the CS tank at 4.9986 GHz at code 3 (an AC sweep of V(lna_outp)/V(rfin) and V(lna_outn)/V(rfin) from 4 to 6 GHz in rx_core with one LO phase held on, through ``signoff sim`` of a scratch configuration that gives lna its layout). The trim search then picks code 3 at tt and codes 1 to 6 at every CI corner and crossing.
+
+Unequal coupling on the two tank nets
+   The extracted lna_outn carries 47.2 fF of wiring capacitance against 27.3 fF on lna_outp, while their capacitance to vss agrees within 0.7 fF (18.3 and 17.6 fF). The difference is coupling that grows with the CS path's larger devices: 15.9 fF from lna_outn to x2 along M4's drain and source strips against 3.2 fF from lna_outp to x1, 3.1 against 0.5 fF to the cascode gates, and fourteen trim units against seven. It is 2.4 to 2.7% of each tank's capacitance and is taken up by the per-tank re-centring. Before the re-centring the balun phase read 0.37 degrees at tt without mismatch on the extracted core (lna_ac at tt with ``--samples 0``).
+
+Ring-down figure near the solver's floor, fixed
+   lna_kick now runs at reltol 1e-6 in that deck alone. At the old tolerance a reversed copy of the deck read 56.64 dB against 49.93 dB at ss_cold. At 1e-6 the two orders read 56.652 and 56.658 dB on the first cut, and a kick three and ten times larger gave 56.54 and 56.43 dB, so the bench stays small-signal. reltol 1e-7 stopped the operating point. The run takes about 8 s at tt on the schematic against 5 s before.
+
+LNA noise probes lost on the extracted core
+   lna_noise read the noise of xdut.xlna.xm2 and xdut.xlna.xrlp, names which the extracted netlist renumbers. Its noise figure now comes from the source, input and output densities alone, and its check that rppd makes noise reads the gm stage's gate feed xdut.xgm.xrbp, which stays schematic. The CG and CS devices' shares moved to lna_noise_parts, which runs with ``--schematic`` (``make noise-parts``). There it reads 0.35% for M1, which shows the CG noise cancelling, and 24.1% for M2, at tt on the schematic. rppd could not be silenced in a real run (``altermod`` knows no noise switch for it), so the check's failing case was shown only in the measurement's tests, with a zero or missing rppd vector.
+
+vcm outside its window at two crossings
+   vcm is 100 uA times an rppd resistor, so it carries the resistor's whole spread where the process and the resistor corner do not offset each other. It reads 0.237 V at ss_bcs and 0.329 V at ff_wcs, outside the 0.25 to 0.31 V of the plan, while the TIA headroom still holds there (59 and 189 mV). Holding vcm at the crossings needs vcm from a resistor ratio, which is not done.
+
+Rows on the schematic and on the extracted core
+-----------------------------------------------
+
+The extracted column is ``make test`` on a clean clone, which ran ``signoff run`` on both configurations with the LNA extracted from its layout in every bench that holds it. The schematic column is ``signoff sim signoff/coquina_rx.toml chain lna_sp lna_ac lna_noise lna_kick tia_loop tia_start trim --schematic --corner tt,ss_hot,ss_cold,ff_cold -j 4`` on the same tree, with the same 20 mismatch samples for the balun rows. Rows judged at tt alone give their tt figure. tia_loop and tia_start hold no LNA, so their figures do not change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic, worst corner
+     - Extracted LNA, worst corner
+   * - conversion_gain
+     - at least 25 dB
+     - 31.01 dB (ss_hot)
+     - 29.75 dB (ss_hot)
+   * - function (purity)
+     - at least 20 dB
+     - 43.23 dB (ff_cold)
+     - 43.25 dB (ff_cold)
+   * - supply_current, tt
+     - at most 20 mA
+     - 14.72 mA
+     - 14.72 mA
+   * - s11 in rx_core (lna_sp)
+     - at most -8 dB
+     - -18.36 dB (ss_hot)
+     - -16.95 dB (ss_hot)
+   * - s11 of the core alone (lna_match)
+     - at most -8 dB
+     - not run
+     - -18.09 dB (ss_hot)
+   * - trim_flatness
+     - at most 1.5 dB
+     - 0.50 dB (ss_cold)
+     - 0.56 dB (ss_cold)
+   * - trim_offset
+     - at most 1 step
+     - 0.34 steps (ss_cold)
+     - 0.43 steps (ss_hot)
+   * - balun_gain_imbalance, 20 samples
+     - at most 1 dB
+     - 0.83 dB (ff_cold)
+     - 0.48 dB (ff_cold)
+   * - balun_phase_imbalance, 20 samples
+     - at most 10 deg
+     - 4.07 deg (ff_cold)
+     - 3.65 deg (ff_cold)
+   * - tia_stability
+     - at least 45 deg
+     - 79.96 deg (ff_cold)
+     - 79.96 deg (ff_cold)
+   * - tia_cm_stability
+     - at least 45 deg
+     - 61.24 deg (ff_cold)
+     - 61.24 deg (ff_cold)
+   * - lna_stability
+     - at least 20 dB
+     - 57.67 dB (ss_cold)
+     - 57.71 dB (ss_cold)
+   * - gate_stress
+     - at most 1.32 V
+     - 1.172 V (ss_cold)
+     - 1.172 V (ss_cold)
+   * - tia_startup
+     - at most 20 mV
+     - 1.05 mV (tt)
+     - 1.05 mV (tt)
+   * - tia_headroom
+     - at least 50 mV
+     - 76.5 mV (ss_hot)
+     - 76.5 mV (ss_hot)
+   * - conversion_gain_stretch, tt
+     - at least 30 dB
+     - 34.99 dB
+     - 34.61 dB
+   * - lna_noise_figure_stretch, tt
+     - at most 3.5 dB
+     - 3.13 dB
+     - 3.25 dB
+
+The extracted core loses 1.3 dB of conversion gain at ss_hot and 0.4 dB at tt, and 0.12 dB of LNA noise figure at tt. The schematic's tank caps are the ones re-centred for the extracted core, so on the schematic, which lacks the drawn wiring, the tanks sit about one step above 5.0 GHz. The schematic's trim search picks code 4 at tt, 2 at both ss corners and 7 at ff_cold, against 3, 1 and 6 on the extracted core. The schematic's LNA noise figure at ss_hot is 3.96 dB; the stretch goal is set at tt alone.
+
+Crossings
+---------
+
+``make crossings`` ran the shortest bench of each block once, outside CI, at the four crossings of benches/oneoff.toml, on the same tree as the extracted column above (LNA extracted). The chain stands for the gm stage and the quad, and tia_loop's vcm for the bias. Each run is ``signoff sim benches/oneoff.toml BENCH --corner CORNER --samples 0 -j 2``, so lna_ac is read without mismatch. Every row of the specification and every project row is met at every crossing. The stretch gain of 30 dB, which is set at tt alone, is not reached at ss_bcs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_high (ss, 1.32 V, -40 C, wcs)
+     - ff_hot_low (ff, 1.08 V, 85 C, bcs)
+     - ss_bcs (ss, 1.08 V, 85 C, bcs)
+     - ff_wcs (ff, 1.32 V, -40 C, wcs)
+   * - chain gain
+     - 35.19 dB
+     - 31.77 dB
+     - 29.63 dB
+     - 36.57 dB
+   * - chain purity
+     - 45.44 dB
+     - 43.07 dB
+     - 43.01 dB
+     - 45.52 dB
+   * - supply current
+     - 14.77 mA
+     - 14.88 mA
+     - 12.88 mA
+     - 16.79 mA
+   * - quad terminal voltage
+     - 1.210 V
+     - 0.953 V
+     - 1.044 V
+     - 1.130 V
+   * - s11 (lna_sp)
+     - -22.77 dB
+     - -18.36 dB
+     - -16.57 dB
+     - -19.61 dB
+   * - balun imbalance, no mismatch
+     - 0.09 dB, 2.15 deg
+     - 0.43 dB, 3.38 deg
+     - 0.61 dB, 3.68 deg
+     - 0.08 dB, 2.85 deg
+   * - trim code picked
+     - 1
+     - 6
+     - 6
+     - 1
+   * - trim flatness
+     - 0.56 dB
+     - 0.38 dB
+     - 0.44 dB
+     - 0.61 dB
+   * - trim offset
+     - 0.41 steps
+     - 0.20 steps
+     - 0.38 steps
+     - 0.53 steps
+   * - TIA phase margin, DM and CM
+     - 85.0, 67.2 deg
+     - 79.5, 62.5 deg
+     - 79.6, 62.6 deg
+     - 85.1, 67.2 deg
+   * - TIA headroom
+     - 164 mV
+     - 78 mV
+     - 59 mV
+     - 189 mV
+   * - vcm
+     - 0.307 V
+     - 0.254 V
+     - 0.237 V
+     - 0.329 V
+   * - TIA start-up error
+     - 0.69 mV
+     - 2.18 mV
+     - 0.81 mV
+     - 0.94 mV
+
+The trim search keeps one spare code at each end at every crossing, as at the CI corners (code 1 at both ss corners, 3 at tt and 6 at ff_cold). vcm leaves the plan's 0.25 to 0.31 V at ss_bcs and ff_wcs, as the note above says. The same benches on the schematic, in a run made while the core was being drawn, picked code 7 at ff_hot_low and ss_bcs, with no spare code above.
+
+Ring-down with two element orders
+---------------------------------
+
+``signoff sim signoff/coquina_rx.toml lna_kick --corner ss_cold -j 1`` read 57.712 dB on the extracted core. A scratch copy of lna_kick.sp with benches/static_rx.inc inlined and every element in reverse order, run as a bench of a scratch configuration that includes signoff/coquina_rx.toml (``signoff sim ... kick_reordered --corner ss_cold -j 1``), read 57.712 dB with identical cell netlists. The two orders agree within 0.001 dB, against the 3 dB allowed and the 6.7 dB they differed by at reltol 1e-4.
+
+Extracted device count and chain time
+-------------------------------------
+
+build/extracted/lna.spice, written by ``signoff extract signoff/lna.toml lna``, holds 170 devices (117 sg13_lv_nmos, 27 cap_cmim and 26 rppd) and 311 wiring capacitors. The MOS devices are one per drawn finger: M2 40, M4 20, M1 10, M3 4, the bias device 1 and the trim switches 42. The same LNA at the schematic's 2.5 um fingers would have been about 318 devices. One chain at tt took 408 s with the extracted LNA (``signoff sim`` of a scratch configuration that gives lna its layout, with other runs on the remaining cores), against about 165 s on the schematic under a similar load, and 455 s at ss_hot. The chain's window and steps are unchanged.
+
 CI time
 -------
 
-The whole ``signoff run signoff/coquina_rx.toml`` took 1 min 39 s of wall time with -j 8 and 4 min 59 s with -j 2 on this 8-core machine (9 min 35 s of CPU), well inside the 30 minute aim. The chain transient is the longest single run at about 1 min 30 s a corner.
+``.ci/run`` on a clean clone with an empty HOME, which ran pytest, ``make layout`` and ``signoff run`` on both configurations with both faults, took 7 min 34 s of wall time with -j 8, of which the spec check of signoff/coquina_rx.toml took 6 min 32 s. With -j 2 (``JOBS ?= 2`` in the clone's Makefile) it took 16 min 47 s, while the crossing runs and a schematic run held four to six of the other cores. Both are inside the 30 minute aim. The chain transient on the extracted core is the longest single run, at about 7 to 8 minutes a corner.
+
+The first cut, all schematic and with one configuration, took 1 min 39 s for ``signoff run`` with -j 8 and 4 min 59 s with -j 2.

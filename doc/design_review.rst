@@ -21,7 +21,7 @@ The plan was reviewed before any design work against the specification alone, by
      - With Cc alone the CS noise at the differential output is unchanged, F is about 1 + gamma + 0.5 and the LNA noise figure lands near 4.0 to 4.5 dB, above the 3.5 dB stretch goal.
      - costs margin, blocks the LNA stretch goal
      - The CG current saved by the boost goes to the CS device, gm2 = n/Rs with its tank at 1/n of the CG tank's impedance and an n times larger trim unit, n = 2.
-     - lna_noise at tt, printing the CS device's share of the output noise. The known-answer test of the noise model (F = 2.505 for n = 1 and 1.879 for n = 2 at 198 ohm tanks) comes with the model.
+     - lna_noise_parts at tt on the schematic (``make noise-parts``), printing the CG and CS devices' shares of the output noise. The known-answer test of the noise model (F = 2.505 for n = 1 and 1.879 for n = 2 at 198 ohm tanks) comes with the model.
    * - R3
      - Ls ties rfin to ground at DC, and every other block input sits behind a coupling cap, so a DC sweep at a block input moves no device and gives no IIP3.
      - blocks iip3
@@ -36,7 +36,7 @@ The plan was reviewed before any design work against the specification alone, by
      - With vcm at 0.35 V from a current in rppd, vcm reaches 0.38 V at wcs, leaving 0.04 V across the TIA tail at ss_cold. An upward excursion can cut the pair off and park both outputs at vdd.
      - costs margin, lock-up risk
      - vcm is 0.28 V at tt and held within 0.25 to 0.31 V at every corner. The bias mirrors lean against the resistor spread.
-     - tia_loop prints the tail and input devices' Vsd less Vdsat. tia_start shows power-up in 1 us and a start with both outputs at vdd, settling within 20 mV of vcm (project row tia_startup).
+     - tia_loop prints the smallest Vsd less Vdsat of the tail, input pair and output devices, held by the project row tia_headroom (R15). tia_start shows power-up in 1 us and a start with both outputs at vdd, settling within 20 mV of vcm (project row tia_startup).
    * - R6
      - At ff_cold both tanks move by about +24 degrees and a wrapped phase difference reads 360 degrees, a false fail. A CM loop at -190 degrees at unity gain reads a margin of 350 degrees, a false pass.
      - false pass or fail
@@ -67,3 +67,53 @@ The plan was reviewed before any design work against the specification alone, by
      - costs margin
      - The TIA is budgeted at 4.5 mA, 13.1 mA in all against 20 mA.
      - tia_loop at every corner printing unity-gain frequency and both margins, and the supply_current row at tt.
+
+Review of the first cut
+-----------------------
+
+The first cut at the typical corner was read against the plan from its netlists, its operating points at all four corners, the chain waveforms and the trim tables of a whole sign-off run. The findings below were taken into the design before the corners were closed and the LNA core was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The chain read 26.0 dB at ss_hot on the schematic, 1 dB above the limit. At the default code the wcs capacitance pulls the tanks 1.9 dB below their trimmed gain, and drawn wiring pulls them further.
+     - conversion_gain at the limit
+     - The gm stage runs 2.1 mA a side at the same width (gm 21.5 mS at tt) and Rf rises from 700 to 880 ohm with Cf at 8.6 pF, keeping the pole near 20 MHz. The fixed tank caps are re-centred on the extracted core.
+     - conversion_gain at every corner on the extracted core, and the table of every row on the schematic and on the extracted core in the design notes.
+   * - R13
+     - The schematic picked code 1 at both ss corners and code 6 at ff_cold, one spare code each way, and wiring capacitance moves every resonance down by one or two steps.
+     - trim_flatness and trim_offset after extraction
+     - xcfp and xcfn are re-centred on the extracted netlist, each tank on its own, so that tt picks code 3 with both tanks within 0.03% of 5.0 GHz.
+     - trim and trim_offset at every corner on the extracted core, and the trim search at the four crossings (design notes), all picking codes 1 to 6.
+   * - R14
+     - One percent of detuning between the tanks costs about 7 degrees of balance, and tens of fF of wiring on one tank net alone would add several degrees to the 4.3 degrees read at ss_cold.
+     - balun rows after extraction
+     - The CG and CS halves are mirrored about the centre line, both tanks rise on equal TopMetal2 spines, both trim arrays are built from one unit cell (the CS array twice the CG array), and each fixed cap is re-centred on its own.
+     - balun_gain_imbalance and balun_phase_imbalance with 20 samples at every corner on the extracted core.
+   * - R15
+     - The TIA tail had 43 mV of Vsd less Vdsat at ss_hot and the input pair 19 mV at the ss_bcs crossing, where vcm is lowest.
+     - costs margin, linearity
+     - The TIA mirror runs 10 uA a finger, which lowers the tail's Vdsat, and wider output devices lower the pair's drains.
+     - tia_headroom (at least 50 mV) at every corner, and tia_loop at the four crossings.
+   * - R16
+     - lna_kick at ss_cold read 56.6 or 49.9 dB depending on the order of the deck's elements, because the 4 ns envelope sat near the solver's floor at reltol 1e-4.
+     - false pass or fail
+     - lna_kick alone runs at reltol 1e-6. The figure no longer moves with a kick three or ten times larger, so the bench stays small-signal.
+     - lna_stability at every corner, and the comparison of two element orders at ss_cold in the design notes.
+   * - R17
+     - lna_noise read the noise of xdut.xlna.xm2 and xdut.xlna.xrlp by name, which the extracted netlist renumbers.
+     - blocks the LNA noise figure on the extracted core
+     - The noise figure comes from port quantities alone, the rppd check reads the gm stage's gate feed, which stays schematic, and the device shares move to lna_noise_parts, run with ``--schematic``.
+     - lna_noise_figure_stretch at tt on the extracted core, and ``make noise-parts``.
+   * - R22
+     - The PCells extract finger by finger, about 318 devices for the LNA at 2.5 um fingers against 46 MOS instances in the whole schematic, so every transient on rx_core slows down.
+     - CI time
+     - The RF devices use fingers of 4.25 to 5.1 um and each trim switch two 10 um fingers, for 170 devices in all (117 MOS).
+     - The device count, the time of one extracted chain and the CI wall times in the design notes.

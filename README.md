@@ -17,49 +17,61 @@ Every circuit is a hand-written SPICE subcircuit in spice/ on the kit's sg13_lv 
 
 ## Results
 
-Figures from `signoff run signoff/coquina_rx.toml` on 2026-12-20, every block simulated as its schematic with estimated wire loads. No layout is drawn yet, so no figure comes from an extracted layout. The balun rows are the worst of 20 mismatch samples at each corner.
+Figures from `make test` on a clean clone on 2026-12-20, which ran `signoff run` on signoff/coquina_rx.toml and signoff/lna.toml. The LNA is simulated as the netlist extracted from its drawn layout in every bench that holds it. The other blocks are simulated as their schematics with estimated wire loads, and tia_loop and tia_start replace the LNA by its two tank inductors, so their rows are schematic figures. The balun rows are the worst of 20 mismatch samples at each corner. doc/design_notes.rst gives every row on the schematic beside these.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| conversion gain, 10 MHz IF, default code | at least 25 dB | 30.9 dB | 26.0 dB (ss_hot) | schematic, chain transient |
-| IF purity at the output | at least 20 dB | 41.7 dB | 40.5 dB (ff_cold) | schematic, chain transient |
-| supply current | at most 20 mA at tt | 12.9 mA | | schematic, chain transient |
-| S11, 4.9 to 5.1 GHz, every code | at most -8 dB | -23.8 dB | -17.5 dB (ss_hot) | schematic, lna_sp |
-| flatness after trim | at most 1.5 dB | 0.34 dB | 0.56 dB (ss_cold) | schematic, trim |
-| resonance left after trim | at most 1 step | 0.02 steps | 0.35 steps (ss_cold) | schematic, trim |
-| balun gain imbalance, 20 samples | at most 1 dB | 0.38 dB | 0.48 dB (ss_hot) | schematic, lna_ac |
-| balun phase imbalance, 20 samples | at most 10 deg | 0.93 deg | 4.3 deg (ss_cold) | schematic, lna_ac |
-| TIA differential phase margin | at least 45 deg | 78.7 deg | 76.7 deg (ff_cold) | schematic, tia_loop |
-| TIA common-mode phase margin | at least 45 deg | 64.2 deg | 61.1 deg (ff_cold) | schematic, tia_loop |
-| LNA ring-down, 1 to 4 ns | at least 20 dB | 59.7 dB | 49.9 dB (ss_cold) | schematic, lna_kick |
-| TIA start-up error | at most 20 mV | 1.5 mV | 1.5 mV (tt) | schematic, tia_start |
-| quad terminal voltage | at most 1.32 V | 1.08 V | 1.17 V (ss_cold) | schematic, chain transient |
-| LNA noise figure (stretch) | at most 3.5 dB at tt | 3.20 dB | | schematic, lna_noise |
-| conversion gain (stretch) | at least 30 dB at tt | 30.9 dB | | schematic, chain transient |
+| conversion gain, 10 MHz IF, default code | at least 25 dB | 34.6 dB | 29.8 dB (ss_hot) | extracted LNA, chain transient |
+| IF purity at the output | at least 20 dB | 44.4 dB | 43.2 dB (ff_cold) | extracted LNA, chain transient |
+| supply current | at most 20 mA at tt | 14.7 mA | | extracted LNA, chain transient |
+| S11, 4.9 to 5.1 GHz, every code, in rx_core | at most -8 dB | -20.7 dB | -16.9 dB (ss_hot) | extracted LNA, lna_sp |
+| S11, 4.9 to 5.1 GHz, every code, LNA core alone | at most -8 dB | -22.5 dB | -18.1 dB (ss_hot) | extracted LNA, lna_match |
+| flatness after trim | at most 1.5 dB | 0.33 dB | 0.56 dB (ss_cold) | extracted LNA, trim |
+| resonance left after trim | at most 1 step | 0.01 steps | 0.43 steps (ss_hot) | extracted LNA, trim |
+| balun gain imbalance, 20 samples | at most 1 dB | 0.13 dB | 0.48 dB (ff_cold) | extracted LNA, lna_ac |
+| balun phase imbalance, 20 samples | at most 10 deg | 2.3 deg | 3.7 deg (ff_cold) | extracted LNA, lna_ac |
+| TIA differential phase margin | at least 45 deg | 82.0 deg | 80.0 deg (ff_cold) | schematic, tia_loop |
+| TIA common-mode phase margin | at least 45 deg | 64.7 deg | 61.2 deg (ff_cold) | schematic, tia_loop |
+| TIA headroom, smallest Vsd less Vdsat | at least 50 mV | 122 mV | 77 mV (ss_hot) | schematic, tia_loop |
+| TIA start-up error | at most 20 mV | 1.1 mV | 1.1 mV (tt) | schematic, tia_start |
+| LNA ring-down, 1 to 4 ns | at least 20 dB | 61.1 dB | 57.7 dB (ss_cold) | extracted LNA, lna_kick |
+| quad terminal voltage | at most 1.32 V | 1.08 V | 1.17 V (ss_cold) | extracted LNA, chain transient |
+| LNA noise figure (stretch) | at most 3.5 dB at tt | 3.25 dB | | extracted LNA, lna_noise |
+| conversion gain (stretch) | at least 30 dB at tt | 34.6 dB | | extracted LNA, chain transient |
 | DSB noise figure | at most 9 dB | not measured | | model, not built |
 | IIP3 | at least -18 dBm | not measured | | model, not built |
 | model against transistors | at most 1 dB | not measured | | model, not built |
 
-What is not built or not met stands in `signoff/pending`, each row with its reason.
+signoff/lna.toml ends SIGNOFF PASS: the drawn core has no DRC error, matches its schematic in LVS, meets S11 at every corner and its layout fault is caught. signoff/coquina_rx.toml ends SIGNOFF OPEN, because the model rows are not built. What is not built or not met stands in `signoff/pending`, each row with its reason. Only SIGNOFF PASS is signed off.
+
+## Drawn LNA core
+
+![LNA core](doc/plots/lna_layout.png)
+
+layout/lna.py draws the lna cell from the kit's PCells (156 by 173 um). The CG device and its cascode sit left of the centre line and the CS device and its cascode right of it. Both tanks rise on equal TopMetal2 spines to the top edge, where lna_outp and lna_outn meet the off-core inductors, and rfin leaves on TopMetal2 at the bottom edge. The two trim arrays are built from one unit cell (41 fF MIM, its switch and its hold-down resistor), seven units on the CG tank and fourteen on the CS tank, and a substrate tap ring surrounds the core. `make layout` writes build/gds/lna.gds and `make layout-plot` redraws the picture above. The extracted netlist holds 170 devices.
 
 ## Use
 
-    make sim     # chain transient at tt, prints its figures
-    make test    # pytest, then signoff run on signoff/coquina_rx.toml, then signoff/pending
+    make sim          # chain transient at tt, prints its figures
+    make layout       # draws the LNA core into build/gds/lna.gds
+    make test         # pytest, make layout, signoff run on every configuration in signoff/, then signoff/pending
+    make crossings    # the shortest bench of each block at the four crossings, outside CI
+    make noise-parts  # the CG and CS devices' shares of the LNA output noise, on the schematic
 
 `make bench BENCH=lna_sp CORNER=ss_hot` runs one bench at one corner. CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 ## Tools
 
-The project needs ngspice (45), the IHP SG13G2 kit (0.3.0) under `$PDK_ROOT`, Python 3 with numpy and pytest (from PyPI), and `signoff`, the sign-off command that runs the benches at every corner and judges each figure against the specification. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Every package named here was available.
+The project needs ngspice (45), KLayout (0.30) with the kit's PCell library, Magic and Netgen (which `signoff` runs for LVS and extraction), the IHP SG13G2 kit (0.3.0) under `$PDK_ROOT`, Python 3 with numpy and pytest (from PyPI), and `signoff`, the sign-off command that runs the benches at every corner and judges each figure against the specification. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Every package named here was available.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block: lna, bias, gm, quad, tia_amp, tia_net, with the parents tia, rx_core and rx and the lumped inductor |
-| benches/ | ngspice decks: chain, lna_sp, lna_ac, lna_noise, lna_kick, tia_loop, tia_start |
+| layout/ | lna.py, the script that draws the LNA core, and plot.py, which draws its picture |
+| benches/ | ngspice decks: chain, lna_sp, lna_ac, lna_noise, lna_kick, lna_match, tia_loop, tia_start, with their shared front ends, and oneoff.toml, the configuration of the crossing corners and the outside-CI benches |
 | coquina/ | the measurements each bench's post runs, and the trim search |
-| signoff/ | the configuration, the locked limits copied from the specification, and the pending list |
-| tests/ | pytest tests of the measurements and the trim search, with their inputs in tests/cases/ |
-| doc/ | design review and design notes |
+| signoff/ | the two configurations (coquina_rx.toml for the receiver, lna.toml for the drawn core), the locked limits copied from the specification, and the pending list |
+| tests/ | pytest tests of the measurements and the trim search, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | design review, design notes and plots |
