@@ -90,7 +90,7 @@ The first cut at the typical corner was read against the plan from its netlists,
    * - R13
      - The schematic picked code 1 at both ss corners and code 6 at ff_cold, one spare code each way, and wiring capacitance moves every resonance down by one or two steps.
      - trim_flatness and trim_offset after extraction
-     - xcfp and xcfn are re-centred on the extracted netlist, each tank on its own, so that tt picks code 3 with both tanks within 0.03% of 5.0 GHz.
+     - xcfp and xcfn are re-centred on the extracted netlist, each tank on its own, so that tt picks code 3 with both tanks within 0.03% of 5.0 GHz (the tank sweep in the design notes).
      - trim and trim_offset at every corner on the extracted core, and the trim search at the four crossings (design notes), all picking codes 1 to 6.
    * - R14
      - One percent of detuning between the tanks costs about 7 degrees of balance, and tens of fF of wiring on one tank net alone would add several degrees to the 4.3 degrees read at ss_cold.

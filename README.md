@@ -48,7 +48,7 @@ signoff/lna.toml ends SIGNOFF PASS: the drawn core has no DRC error, matches its
 
 ![LNA core](doc/plots/lna_layout.png)
 
-layout/lna.py draws the lna cell from the kit's PCells (156 by 173 um). The CG device and its cascode sit left of the centre line and the CS device and its cascode right of it. Both tanks rise on equal TopMetal2 spines to the top edge, where lna_outp and lna_outn meet the off-core inductors, and rfin leaves on TopMetal2 at the bottom edge. The two trim arrays are built from one unit cell (41 fF MIM, its switch and its hold-down resistor), seven units on the CG tank and fourteen on the CS tank, and a substrate tap ring surrounds the core. `make layout` writes build/gds/lna.gds and `make layout-plot` redraws the picture above. The extracted netlist holds 170 devices.
+layout/lna.py draws the lna cell from the kit's PCells, 156 by 173 um (27,008 um2 by `signoff run signoff/lna.toml`). The CG device and its cascode sit left of the centre line and the CS device and its cascode right of it. Both tanks rise on equal TopMetal2 spines to the top edge, where lna_outp and lna_outn meet the off-core inductors, and rfin leaves on TopMetal2 at the bottom edge. The two trim arrays are built from one unit cell (41 fF MIM, its switch and its hold-down resistor), seven units on the CG tank and fourteen on the CS tank, and a substrate tap ring surrounds the core. `make layout` writes build/gds/lna.gds and `make layout-plot` redraws the picture above from it. The netlist that `signoff extract signoff/lna.toml lna` writes holds 170 devices, one for each drawn finger.
 
 ## Use
 
