@@ -14,7 +14,8 @@ xmp4 vb_lo pref vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 
 * vcm from 100 uA in rppd
 * Rppd spreads by 10% either way over the res corners, which alone spans most of the 0.25 to 0.31 V window,
-* so the mirrors run short channels whose Vds error leans the other way at ss and ff.
+* so the mirror outputs sit at a higher Vds than the diode, and their channel-length modulation
+* leans the other way at ss and ff.
 xrcm vcm vss vss rppd w=1u l=9.8u
 xccm vcm vss cap_cmim w=30u l=30u
 
