@@ -1,13 +1,12 @@
 import math
 import os
-import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from coquina.ngspice import SimulationError, run_deck
 from coquina.wrdata import DataError, column, print_figure, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,10 +22,6 @@ SWEEP_POINTS = 401
 
 FREQ_TOLERANCE = 1e3
 TIE_DB = 1e-6
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 @dataclass
@@ -177,30 +172,10 @@ def sweep_file(code):
     return f"trim_code{code}.dat"
 
 
-# ngspice often exits 0 after a failed analysis in batch mode, so its log
-# is read as well
-LOG_ERRORS = re.compile(r"^\s*error\b|simulation\(s\) aborted|doAnalyses:|singular matrix"
-                        r"|timestep too small|no such vector|could not find",
-                        re.IGNORECASE | re.MULTILINE)
-
-
 def simulate(workdir, header, netlist):
-    deck = workdir / "trim.sp"
-    deck.write_text(deck_text(header, netlist))
     for code in CODES:
         (workdir / sweep_file(code)).unlink(missing_ok=True)
-
-    log = workdir / "trim.log"
-    with log.open("w") as stream:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
-                                stdout=stream, stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-    if status != 0:
-        raise SimulationError(f"ngspice exited with {status}, see {log}")
-    error = LOG_ERRORS.search(text)
-    if error:
-        line = text[text.rfind("\n", 0, error.start()) + 1:text.find("\n", error.end())]
-        raise SimulationError(f"ngspice reported '{line.strip()}', see {log}")
+    run_deck(workdir, "trim", deck_text(header, netlist))
 
     sweeps = {}
     for code in CODES:

@@ -1,0 +1,32 @@
+import re
+import subprocess
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ngspice often exits 0 after a failed analysis in batch mode, so its log
+# is read as well
+LOG_ERRORS = re.compile(r"^\s*error\b|simulation\(s\) aborted|doAnalyses:|singular matrix"
+                        r"|timestep too small|no such vector|could not find",
+                        re.IGNORECASE | re.MULTILINE)
+
+
+def run_deck(workdir, name, text):
+    """Writes NAME.sp into workdir, runs it in batch mode there and returns
+    its log. Raises SimulationError when ngspice fails or logs an error."""
+    deck = workdir / f"{name}.sp"
+    deck.write_text(text)
+    log = workdir / f"{name}.log"
+    with log.open("w") as stream:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
+                                stdout=stream, stderr=subprocess.STDOUT).returncode
+    output = log.read_text(errors="replace")
+    if status != 0:
+        raise SimulationError(f"ngspice exited with {status}, see {log}")
+    error = LOG_ERRORS.search(output)
+    if error:
+        line = output[output.rfind("\n", 0, error.start()) + 1:output.find("\n", error.end())]
+        raise SimulationError(f"ngspice reported '{line.strip()}', see {log}")
+    return output
