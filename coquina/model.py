@@ -35,7 +35,7 @@ FIT_SPAN = 0.06
 FIT_POINTS = 49
 FIT_ORDER = 5
 
-# differential current into the TIA inputs, about a quarter of the input that clips its outputs
+# differential current into the TIA inputs, well inside the 300 uA that clips its outputs
 TIA_FIT_SPAN = 100e-6
 TIA_FIT_POINTS = 41
 
@@ -383,7 +383,7 @@ def sensed_rx(text):
 
 
 def rf_deck(header, netlist, rx_file):
-    op_names, ac_names = [], []
+    op_names = []
     lines = ["* cascade model, rf block benches with the lop switches held on"]
     lines += includes(header, netlist, rx_file)
     lines += [
@@ -513,7 +513,7 @@ def fit_deck(header, netlist_text, voltages):
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
     for device in DEVICES:
         nets = {device.gate: f"{device.name}_g", device.drain: f"{device.name}_d",
-                device.source: f"{device.name}_s", "vss": f"{device.name}_b"}
+                device.source: f"{device.name}_s"}
         bias = {terminal: voltages.get(f"{device.name}_{terminal}", 0.0) for terminal in TERMINALS}
         lines += [
             f"v{device.name}_g {device.name}_g 0 dc {bias['gate']:.6f}",
@@ -522,7 +522,8 @@ def fit_deck(header, netlist_text, voltages):
             f"v{device.name}_b {device.name}_b 0 dc 0",
         ]
         for words in device_fingers(subcircuit_lines(netlist_text, device.subckt), device):
-            lines.append(" ".join([f"{words[0]}_{device.name}"] + [nets[net] for net in words[1:5]] + words[5:]))
+            terminals = [nets[net] for net in words[1:4]] + [f"{device.name}_b"]
+            lines.append(" ".join([f"{words[0]}_{device.name}"] + terminals + words[5:]))
         lines.append("")
         start = bias["gate"] - FIT_SPAN
         step = 2 * FIT_SPAN / (FIT_POINTS - 1)
