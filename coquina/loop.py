@@ -1,11 +1,9 @@
-import math
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from coquina.wrdata import DataError, column, read_wrdata, run_post
+from coquina.wrdata import DataError, column, read_printed, read_wrdata, run_post
 
 # the loop phase at the lowest frequency must be within this of 0 (negative feedback)
 DC_PHASE_LIMIT = 45.0
@@ -18,7 +16,6 @@ SETTLE_DELAY = 1e-6
 STARTS = (("powerup", 1e-6), ("latched", 0.0))
 TIME_TOLERANCE = 1e-12
 
-OP_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 # tail, input pair, output devices and their current sources
 HEADROOM_DEVICES = ("tail", "pair_p", "pair_n", "output_p", "output_n", "source_p", "source_n")
@@ -145,25 +142,7 @@ def probe_data(run_dir, mode):
 
 def read_op(path):
     """name = value lines that the deck printed from its operating point."""
-    path = Path(path)
-    if not path.is_file():
-        raise DataError(f"{path}: no such file")
-    values = {}
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        match = OP_LINE.match(line)
-        if not match:
-            raise DataError(f"{path}: unparsed line {line.strip()!r}")
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise DataError(f"{path}: {name} is not a number") from None
-        if not math.isfinite(value):
-            raise DataError(f"{path}: {name} is not finite")
-        values[name] = value
-    return values
+    return dict(read_printed(path))
 
 
 def headroom_mv(values, devices, path="op"):

@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -8,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from coquina import chain, rf, trim
-from coquina.ngspice import SimulationError, run_deck
-from coquina.wrdata import DataError, column, print_figure, read_wrdata
+from coquina.ngspice import SimulationError, command_environment, run_deck
+from coquina.wrdata import DataError, column, print_figure, read_printed, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -201,34 +200,6 @@ def resonator_gain(frequency, f0, peak_gain, q):
 
 
 # parsing
-
-PRINTED = re.compile(r"^(\S.*?)\s+=\s+(\S+)\s*$")
-
-
-def read_printed(path):
-    """Scalars that ngspice's print wrote as 'name = value' lines, in order.
-    Any other line is an error."""
-    path = Path(path)
-    if not path.is_file():
-        raise DataError(f"{path}: no such file")
-    values = []
-    for line in path.read_text(errors="replace").splitlines():
-        if not line.strip():
-            continue
-        match = PRINTED.match(line)
-        if not match:
-            raise DataError(f"{path}: unparsed line '{line.strip()}'")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise DataError(f"{path}: unparsed value in '{line.strip()}'") from None
-        if not math.isfinite(value):
-            raise DataError(f"{path}: {match.group(1)} is not finite")
-        values.append((match.group(1), value))
-    if not values:
-        raise DataError(f"{path}: no values")
-    return values
-
 
 def scalars(path, names):
     printed = dict(read_printed(path))
@@ -435,14 +406,7 @@ def rf_deck(header, netlist, rx_file):
         "print all > model_if_noise.txt",
     ]
 
-    for code in trim.CODES:
-        lines += [
-            f"alterparam code={code}",
-            "reset",
-            f"ac lin {trim.SWEEP_POINTS} {trim.SWEEP_START:g} {trim.SWEEP_STOP:g}",
-            "let gain = mag((v(xdut.lna_outp) - v(xdut.lna_outn)) / v(rfin))",
-            f"wrdata {trim_file(code)} gain",
-        ]
+    lines += trim.sweep_lines(trim_file)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -868,13 +832,7 @@ def report(blocks, result, chain_result, workdir):
 
 def main():
     try:
-        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise SimulationError(f"{', '.join(missing)} not set")
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-
+        workdir, header, netlist = command_environment()
         blocks = simulate_blocks(workdir, header, netlist)
         result = cascade(blocks)
         (workdir / "chain.dat").unlink(missing_ok=True)

@@ -1,5 +1,7 @@
+import os
 import re
 import subprocess
+from pathlib import Path
 
 
 class SimulationError(RuntimeError):
@@ -30,3 +32,13 @@ def run_deck(workdir, name, text):
         line = output[output.rfind("\n", 0, error.start()) + 1:output.find("\n", error.end())]
         raise SimulationError(f"ngspice reported '{line.strip()}', see {log}")
     return output
+
+
+def command_environment():
+    """Run folder, header and netlist that signoff gives a command bench."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"{', '.join(missing)} not set")
+    return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+

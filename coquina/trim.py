@@ -1,12 +1,11 @@
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from coquina.ngspice import SimulationError, run_deck
+from coquina.ngspice import SimulationError, command_environment, run_deck
 from coquina.wrdata import DataError, column, print_figure, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -156,16 +155,24 @@ def deck_text(header, netlist):
         "set wr_singlescale",
         "set wr_vecnames",
     ]
+    lines += sweep_lines(sweep_file)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def sweep_lines(file_name):
+    """Control lines that sweep the LNA's differential gain at every code
+    into file_name(code)."""
+    lines = []
     for code in CODES:
         lines += [
             f"alterparam code={code}",
             "reset",
             f"ac lin {SWEEP_POINTS} {SWEEP_START:g} {SWEEP_STOP:g}",
             "let gain = mag((v(xdut.lna_outp) - v(xdut.lna_outn)) / v(rfin))",
-            f"wrdata {sweep_file(code)} gain",
+            f"wrdata {file_name(code)} gain",
         ]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    return lines
 
 
 def sweep_file(code):
@@ -206,12 +213,7 @@ def report(result):
 
 def main():
     try:
-        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise SimulationError(f"{', '.join(missing)} not set")
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-        sweeps = simulate(workdir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        sweeps = simulate(*command_environment())
         print_table([code_gain(code, *sweeps[code]) for code in sorted(sweeps)])
         report(search(sweeps))
     except (DataError, SimulationError) as error:

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -51,6 +52,35 @@ def read_wrdata(path):
         else:
             data[name] = rows[:, index]
     return data
+
+
+PRINTED = re.compile(r"^\s*(\S.*?)\s*=\s*(\S+)\s*$")
+
+
+def read_printed(path):
+    """'name = value' lines, as ngspice's print or a figure report writes
+    them, in order. Any other line is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"{path}: no such file")
+    values = []
+    for line in path.read_text(errors="replace").splitlines():
+        if not line.strip():
+            continue
+        match = PRINTED.match(line)
+        if not match:
+            raise DataError(f"{path}: unparsed line {line.strip()!r}")
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise DataError(f"{path}: {name} is not a number") from None
+        if not math.isfinite(value):
+            raise DataError(f"{path}: {name} is not finite")
+        values.append((name, value))
+    if not values:
+        raise DataError(f"{path}: no values")
+    return values
 
 
 def column(data, name, path="data"):

@@ -263,6 +263,72 @@ Crossings
 
 The trim search keeps one spare code at each end at every crossing, as at the CI corners (code 1 at both ss corners, 3 at tt and 6 at ff_cold). vcm leaves the plan's 0.25 to 0.31 V at ss_bcs and ff_wcs, as the note above says. The same benches on the schematic, in a run made while the core was being drawn, picked code 7 at ff_hot_low and ss_bcs, with no spare code above.
 
+Cascade model
+-------------
+
+The figures below are from ``signoff sim signoff/coquina_rx.toml model --corner CORNER -j 1`` at each CI corner at commit 7705231, with the LNA extracted from its layout. The model's own chain transient is the CI chain bench, so its chain figures equal the chain's rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - DSB noise figure (model.nf_db)
+     - 4.97 dB
+     - 7.38 dB
+     - 4.91 dB
+     - 3.74 dB
+   * - IIP3 (model.iip3_dbm)
+     - -10.28 dBm
+     - -6.73 dBm
+     - -7.36 dBm
+     - -10.61 dBm
+   * - conversion gain, model against chain
+     - 34.51 against 34.61 dB
+     - 29.97 against 29.75 dB
+     - 32.48 against 32.29 dB
+     - 36.16 against 36.69 dB
+   * - LNA gain at 5.010 GHz, static bench against chain
+     - 17.61 against 17.46 dB
+     - 14.22 against 13.79 dB
+     - 15.32 against 14.90 dB
+     - 18.39 against 18.71 dB
+   * - (2/pi) Gm Zt against the chain's IF over tank amplitude
+     - 16.90 against 17.14 dB
+     - 15.75 against 15.97 dB
+     - 17.16 against 17.39 dB
+     - 17.77 against 17.99 dB
+   * - mixer noise at the gm input, eq. (8)
+     - 4.93 nV/rtHz
+     - 6.15 nV/rtHz
+     - 4.31 nV/rtHz
+     - 3.82 nV/rtHz
+   * - Cp, both phases off
+     - 312 fF
+     - 291 fF
+     - 298 fF
+     - 317 fF
+
+At tt the LNA makes 52% of the excess noise of the DSB noise figure, the gm stage and the switches 19% and the TIA 29% (model_noise.csv of the tt run).
+
+IIP3 read from the RF devices alone
+   The first model cascaded the gm3 fits of the CG, CS and gm devices alone and read -2.2 dBm at tt. The TIA's DC transfer with 1/(2 f_LO Cp) across its inputs, which cuts its loop gain to about a sixth, has its intercept at 4.0 mA of circulating input current, which is -9.6 dBm at the port. The TIA's DC transfer, fitted like the devices over 100 uA either way, joins the intercept rule as a third stage, and the model reads -10.3 dBm at tt. The quad's switches are still left out, because they sit between two nodes that the TIA holds near virtual ground.
+
+Mixer noise above its budget
+   The plan budgets 3.5 nV/rtHz at the gm input at tt and 4.5 nV/rtHz at the worst corner. The model reads 4.93 and 6.15 nV/rtHz, because Cp is 0.29 to 0.32 pF against the plan's 0.2 pF (the gm stage's output devices add their capacitance through the 2 pF coupling caps), and the current into the held-on switch is 7.7 mS per volt of tank difference against the 10.7 mS that the pair's gm would give, the rest going into Cp and the drains. The DSB noise figure still has 1.6 dB of margin at ss_hot, so no change was made. A smaller gm load or switch would lower Cp.
+
+gm stage near its third-order null at ss_hot
+   The gm devices' third-order coefficient nearly vanishes at ss_hot, so their intercept reads 8.6 V of differential input there against 2.0 to 2.4 V at the other corners. The cascade at ss_hot is set by the TIA and the LNA, and the gm stage's figure there is not a margin.
+
+LNA noise figure by eq. (1)
+   The model also prints eq. (1) of the paper on the balun LNA front end from its device fits, with each tank's load taken from its gain (model.lna_nf_hand_db). It reads 2.57 dB at tt against 3.25 dB from .noise, which includes the inductors' loss, the gate feeds and the gate noise.
+
+Planted model fault
+   tests/faults/gm_coupling.patch applied to a copy of the tree and ``signoff sim signoff/coquina_rx.toml model --corner tt -j 1`` there read model.nf_db 20.18 dB (missed), with the current into the switches at 0.72 mS per volt against 7.72 mS and the mixer noise at 48.9 nV/rtHz. iip3 and model_agreement were met in that run. The sign-off's own fault run repeats it at every corner.
+
 Ring-down with two element orders
 ---------------------------------
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work against the specification alone, by readings of ordinary operation, of limits and mode changes, and of the budgets. Each finding below has a failing case worked through the plan, the fix taken into the design, and the test or run that covers it. Where that test or run belongs to a part still to come, the entry says so and the part is listed in ``signoff/pending``. No limit was eased.
+The plan was reviewed before any design work against the specification alone, by readings of ordinary operation, of limits and mode changes, and of the budgets. Each finding below has a failing case worked through the plan, the fix taken into the design, and the test or run that covers it. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan was reviewed before any design work against the specification alone, by
      - The LO is AC-coupled, so in .op, .ac and .noise all four quad gates sit at vb_lo near threshold. Each gm output then reaches both TIA inputs through equal conductances and the gm-to-output gain of a static bench is exactly zero. The LNA, loaded by a high-impedance gm stage, reads about 2.5 dB low.
      - blocks noise_figure and model_agreement
      - The quad has two gate-feed ports, vb_lop and vb_lon. rx_core brings them out and rx ties both to vb_lo. Every static bench holds one phase on at vb_lo + 0.35 V and the other off at vb_lo - 0.35 V.
-     - Every static bench (lna_sp, lna_ac, lna_noise, lna_kick, tia_loop, trim). The one-off comparison of the tank amplitude of lna_ac with the chain at 5.010 GHz in the design notes. The baseband .noise gain check comes with the model.
+     - Every static bench (lna_sp, lna_ac, lna_noise, lna_kick, tia_loop, trim, model). The model bench prints its static LNA gain beside the chain's tank amplitude over the port amplitude at 5.010 GHz (within 0.43 dB at every corner, 0.15 dB at tt), and its mixer gain, (2/pi) Gm Zt, beside the chain's IF output over its tank amplitude (model.mixer_error_db, 0.25 dB at tt). The gain check moved from the gm input to the tanks, as R19 explains.
    * - R2
      - With Cc alone the CS noise at the differential output is unchanged, F is about 1 + gamma + 0.5 and the LNA noise figure lands near 4.0 to 4.5 dB, above the 3.5 dB stretch goal.
      - costs margin, blocks the LNA stretch goal
      - The CG current saved by the boost goes to the CS device, gm2 = n/Rs with its tank at 1/n of the CG tank's impedance and an n times larger trim unit, n = 2.
-     - lna_noise_parts at tt on the schematic (``make noise-parts``), printing the CG and CS devices' shares of the output noise. The known-answer test of the noise model (F = 2.505 for n = 1 and 1.879 for n = 2 at 198 ohm tanks) comes with the model.
+     - lna_noise_parts at tt on the schematic (``make noise-parts``), printing the CG and CS devices' shares of the output noise. The model's known-answer test of eq. (1) of the paper on the balun LNA front end (F = 2.505 for n = 1 and 1.879 for n = 2 at 198 ohm tanks, tests/test_model.py), and the model's hand figure from its device fits (model.lna_nf_hand_db, 2.57 dB at tt against 3.25 dB from .noise with the inductor and feed losses).
    * - R3
      - Ls ties rfin to ground at DC, and every other block input sits behind a coupling cap, so a DC sweep at a block input moves no device and gives no IIP3.
      - blocks iip3
      - Each device's gm3 comes from a DC sweep of its own gate bias around its operating point, weighted by its AC drive at 5 GHz.
-     - The gm3-fit test on a known cubic and the recorded two-tone transient come with the model.
+     - The gm3-fit tests on a known cubic (tests/test_model.py), the iip3 row at every corner from the model bench, and the two-tone transient of ``make twotone`` recorded against the model's figure in the design notes.
    * - R4
      - With vb_lo near 0.85 V and a 0.45 V gate swing the peak reaches 1.30 V at tt and 1.40 to 1.45 V from gate to bulk at ss_cold. A bench LO that starts at a rail lifts one phase by 0.9 V.
      - costs margin, oxide stress
@@ -46,12 +46,12 @@ The plan was reviewed before any design work against the specification alone, by
      - At tt the mixer noise equation gives 3.3 nV/rtHz at the gm input, while benches that see only Rf and the TIA give 0.94 nV/rtHz, so the DSB noise figure reads about 1.4 dB low. One square-wave factor for every source is also wrong.
      - noise_figure optimistic by about 1.4 dB
      - The model takes the gm stage's own RF .noise into the held-on quad, raises the TIA noise by (1 + 4 f_LO Cp Rf)^2 with Cp from an AC run, and applies pi^2/8 to the broadband terms only.
-     - The model test with those tt inputs, and the model-moving fault. Both come with the model.
+     - The model test with those tt inputs (3.32 nV/rtHz with a gamma of 4/3, and 0.94 nV/rtHz with Rf and the TIA alone), the folding test, and the planted fault gm_coupling, which moves model.nf_db from 4.97 to 20.2 dB at tt and must fail noise_figure at every corner.
    * - R8
      - The worst-corner budget summed to 26 dB, not 27, and left out the 10 MHz IF against the 20 MHz pole, which costs 1.0 to 1.35 dB. The worst corner came to 24.7 to 25.3 dB.
      - conversion_gain at the limit
      - The budget carries the IF pole and the detuning at the default code, with Rf about 700 ohm and Cf about 11 pF, for 26.6 dB at the worst corner.
-     - The chain at every corner (conversion_gain), and the TIA's closed-loop transimpedance at 10 MHz printed by the model when it comes.
+     - The chain at every corner (conversion_gain), and the TIA's closed-loop transimpedance at 10 MHz with 1/(2 f_LO Cp) across its inputs, printed by the model at every corner (model.tia_transimpedance_ohm, 1423 ohm at tt).
    * - R9
      - A 1 ps maximum step forces 160,000 steps in the chain, and three faults in one configuration leave the model fault two waves at two cores. The estimate was 26 to 35 minutes on 8 cores.
      - misses the 30 minute aim
@@ -117,3 +117,39 @@ The first cut at the typical corner was read against the plan from its netlists,
      - CI time
      - The RF devices use fingers of 4.25 to 5.1 um and each trim switch two 10 um fingers, for 170 devices in all (117 MOS).
      - The device count, the time of one extracted chain and the CI wall times in the design notes.
+
+Review of the plan for the drawn core and the model
+---------------------------------------------------
+
+The plan for the drawn core and the model was read once more against the specification, looking for faults between the extracted simulations and the model. The four findings below were taken into the model before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - Once lna has its layout key, every bench of the models configuration simulates the netlist extracted from the GDS, so a model fault planted in spice/lna.spice changes nothing and is never caught.
+     - the model fault is never caught
+     - The model fault is planted in the gm stage, which stays schematic. Its input coupling caps are drawn at 2.6 um for 26 um on a side.
+     - The [[fault]] gm_coupling in signoff/coquina_rx.toml, which must fail noise_figure at every corner (20.2 dB at tt in a patched copy).
+   * - R19
+     - A baseband gain check from the gm input sees the input coupling corner at 18 MHz and the output coupling in series with the TIA input, and reads 8 to 24 dB low whatever the mixer does.
+     - false fail of the R1 check
+     - The model compares the gm stage's 5 GHz current into the held-on switch, read through a zero-volt source in each RF pin of the quad in the model's own copy of rx_core, times 2/pi, times the TIA transimpedance at 10 MHz, with the chain's IF output over its tank amplitude at 5.010 GHz.
+     - model.mixer_gain_db against model.chain_mixer_gain_db at every corner, within 0.25 dB.
+   * - R20
+     - .noise refers gain to the source EMF, 6 dB above the port gain at a perfect match and off by 20log|1 + S11| otherwise, and a TIA transimpedance taken with the held-on source is about 0.36 dB above the running quad's.
+     - false fail of model_agreement, noise figure optimistic
+     - The gain cascade uses V(tanks)/V(rfin) from an .ac, the noise cascade the EMF gain, and the TIA bench puts a noiseless 1/(2 f_LO Cp) across if_p and if_n.
+     - model_agreement at every corner, and the model test in which the port and EMF references differ.
+   * - R21
+     - With one phase held on, the quad's RF node sees an on switch into the TIA input, so Im(Y)/omega reads 0.30 to 0.38 pF against 0.2 pF and the noise figure moves by 1 to 5 dB.
+     - noise_figure off by 1 to 5 dB
+     - Cp comes from a unit current into each RF node of the quad with both phases off (vb_lop = vb_lon = vb_lo - 0.35 V), as Im(Y)/omega at 5 GHz.
+     - model.cp_ff at every corner (312 fF at tt, with the gm stage's output devices behind their coupling caps), and the model tests of Cp from a known capacitance.
+

@@ -1,4 +1,5 @@
 import os
+import stat
 import subprocess
 import sys
 from pathlib import Path
@@ -26,3 +27,23 @@ def run_post(module, run_dir, *arguments):
     environment = dict(os.environ, SIGNOFF_DIR=str(run_dir))
     return subprocess.run([sys.executable, "-m", module, *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
+
+
+def fake_ngspice(tmp_path, monkeypatch, script, netlist=""):
+    """An ngspice on PATH that runs script, and the environment of a command
+    bench with its run folder, header and netlist under tmp_path."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(program.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    run_dir = tmp_path / "run"
+    run_dir.mkdir()
+    (tmp_path / "header.spice").write_text("")
+    (tmp_path / "cells.spice").write_text(netlist)
+    monkeypatch.setenv("SIGNOFF_DIR", str(run_dir))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    return run_dir
+

@@ -1,6 +1,4 @@
 import math
-import os
-import stat
 from pathlib import Path
 
 import numpy as np
@@ -321,29 +319,13 @@ def test_chain_deck_is_the_chain_bench():
 
 # the command
 
-def fake_ngspice(tmp_path, monkeypatch, script):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    program = folder / "ngspice"
-    program.write_text("#!/bin/sh\n" + script)
-    program.chmod(program.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    run_dir = tmp_path / "run"
-    run_dir.mkdir()
-    (tmp_path / "cells.spice").write_text(LNA_TEXT)
-    monkeypatch.setenv("SIGNOFF_DIR", str(run_dir))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    return run_dir
-
-
 @pytest.mark.parametrize("script", [
     "echo 'Error: unknown subckt'; exit 1\n",
     "echo 'doAnalyses: TRAN:  Timestep too small'\n",
     "exit 0\n",
 ])
 def test_failed_simulation_exits_nonzero(tmp_path, monkeypatch, capsys, script):
-    run_dir = fake_ngspice(tmp_path, monkeypatch, script)
+    run_dir = postfiles.fake_ngspice(tmp_path, monkeypatch, script, LNA_TEXT)
     assert model.main() != 0
     assert "=" not in capsys.readouterr().out
     assert not (run_dir / "model_noise.csv").exists()

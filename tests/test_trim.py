@@ -1,13 +1,12 @@
 import math
-import os
 import re
-import stat
 
 import numpy as np
 import pytest
 
 from coquina import trim
 from coquina.wrdata import DataError
+import postfiles
 
 FREQ = np.linspace(4.0e9, 6.0e9, 201)
 STEP_HZ = 70e6
@@ -166,21 +165,6 @@ def test_static_trim_pins_take_the_code_msb_first():
             assert level == pytest.approx(1.2 * (code >> int(bit) & 1))
 
 
-def fake_ngspice(tmp_path, monkeypatch, script):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    program = folder / "ngspice"
-    program.write_text("#!/bin/sh\n" + script)
-    program.chmod(program.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-    run_dir = tmp_path / "run"
-    run_dir.mkdir()
-    monkeypatch.setenv("SIGNOFF_DIR", str(run_dir))
-    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    return run_dir
-
-
 @pytest.mark.parametrize("script", [
     "echo 'Error: unknown subckt'; exit 1\n",
     "echo 'Error: no such vector v(xdut.lna_outp)'\n",
@@ -188,7 +172,7 @@ def fake_ngspice(tmp_path, monkeypatch, script):
     "exit 0\n",
 ])
 def test_failed_simulation_exits_nonzero(tmp_path, monkeypatch, capsys, script):
-    fake_ngspice(tmp_path, monkeypatch, script)
+    postfiles.fake_ngspice(tmp_path, monkeypatch, script)
     assert trim.main() != 0
     assert "=" not in capsys.readouterr().out
 
@@ -201,7 +185,7 @@ def test_simulation_read_back(tmp_path, monkeypatch, capsys):
         rows = "\\n".join(f" {f:.10e} {g:.10e}" for f, g in zip(FREQ, tank(f0)))
         script += f"  [ $code = {code} ] && printf '{rows}\\n' >> trim_code$code.dat\n"
     script += "done\nexit 0\n"
-    fake_ngspice(tmp_path, monkeypatch, script)
+    postfiles.fake_ngspice(tmp_path, monkeypatch, script)
     assert trim.main() == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert int(figures["code"]) == 5

@@ -1,0 +1,205 @@
+Datasheet
+=========
+
+coquina-rx is the I-channel receive front end of a 5 GHz WLAN radio, delivered as analog IP on IHP SG13G2 at 1.2 V. It takes a single-ended 50 ohm antenna signal from 4.9 to 5.1 GHz and delivers a differential baseband voltage. A noise-cancelling balun LNA amplifies the signal onto two tuned tanks, a differential gm stage turns the tank voltage into current, a double-balanced passive quad driven by an AC-coupled LO commutates that current to baseband, and a two-stage Miller transimpedance amplifier turns it back into a voltage. A plain current mirror from one reference current at ibias biases every block. Every device is an sg13_lv transistor, an rppd resistor or a cap_cmim capacitor, except the three LNA inductors, which are lumped models with a Q of 10 at 5 GHz, because the kit has none. They are placed outside the drawn core.
+
+The LNA is a common-gate/common-source balun. The common-gate device sets the 50 ohm match and drives one tank, and the common-source device drives the other in antiphase. The channel noise of the common-gate device reaches both tanks in phase and cancels at the differential output. A capacitor from the common-source device's drain to the common-gate device's gate boosts the common-gate transconductance by 1 + A, where A is the gain from the input to that drain, so the match is met with less current in the common-gate device. The current saved goes to the common-source device, whose tank has half the impedance of the other (half the inductance, twice the capacitance and twice the trim array), which keeps the two outputs balanced and lowers its own noise contribution. On the schematic at tt, the common-gate device contributes 0.35% of the LNA output noise and the common-source device 24.1% (``make noise-parts``).
+
+Each tank carries a 3-bit switched cap_cmim array built from one unit cell, seven units on the common-gate tank and fourteen on the common-source tank. One code on trim2 to trim0 sets both arrays, and capacitance rises with the code. The conversion gain is specified at the default code 3, so an untrimmed part meets it. The trim search measures the LNA gain at 4.9, 5.0 and 5.1 GHz for every code and keeps the flattest. On the extracted core it picked code 3 at tt, code 1 at ss_hot and ss_cold and code 6 at ff_cold, which leaves one spare code at each end of the range.
+
+The gm stage is a differential common-source pair, AC-coupled from the tanks and to the quad, at 2.1 mA a side. The quad's four NMOS switches take the LO through coupling capacitors, and their gate bias comes from a diode-connected replica of a switch, so that both switches of a pair are off near each LO crossing. The transimpedance amplifier has a PMOS input pair, 880 ohm and 8.6 pF of feedback on each side for a pole near 20 MHz, a 2 pF shunt capacitor at each input that absorbs the current at the LO rate, and resistive common-mode feedback that holds its inputs, its outputs and the quad's terminals at vcm.
+
+The LNA core is drawn by layout/lna.py from the kit's PCells, 156 by 173 um (27,008 um2). In the sign-off run it showed no DRC violation (the density and antenna rules are not run) and matched its schematic in LVS. Every testbench that holds the LNA simulates the netlist extracted from this layout. The other blocks are simulated as their schematics with estimated wire loads.
+
+Figures quoted in this text outside the table of figures were printed by the testbenches of ``make test`` on a clean clone at commit 28ae012, unless another run is named.
+
+Pins
+----
+
+The table gives the pins of the cell rx. The cell rx_core inside it also brings out the quad's gate bias (vb_lo, vb_lop and vb_lon), which rx ties together and the static testbenches split to hold one LO phase on. The output level is vcm as printed by tia_loop at the four sign-off corners, and the switch terminal voltage is the row gate_stress.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 36 40
+
+   * - Pin
+     - Direction
+     - Level
+     - Testbench condition
+   * - rfin
+     - input
+     - 0 V DC, held by the source inductor to vss
+     - 50 ohm source, 5.010 GHz tone at -45 dBm available
+   * - lop, lon
+     - input
+     - AC-coupled to the switch gates, whose largest terminal voltage stays below 1.32 V
+     - 5.000 GHz square wave, 0 to 1.0 V at each EMF, 20 ps edges, 50 ohm per side. The EMF sits at its 0.5 V mean for the operating point and starts toggling at t = 0
+   * - ibias
+     - input
+     - current into a diode-connected NMOS to vss
+     - 100 uA from a current source with 1 Mohm and 1 pF in parallel
+   * - trim2, trim1, trim0
+     - input
+     - static, 0 or vdd, trim2 the MSB
+     - through 1 kohm, code 3 (011) unless the trim search sets another
+   * - outp, outn
+     - output
+     - DC at vcm, 0.272 to 0.288 V over the four corners
+     - 10 kohm rppd across the pair and 1 pF cap_cmim from each pin to vss
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V
+     - the corner's vdd through 1 ohm
+   * - vss
+     - supply
+     - 0 V
+     - testbench ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.08 to 1.32 V, 1.20 V typical
+   * - Temperature
+     - -40 to 85 C
+   * - RF input
+     - 4.9 to 5.1 GHz, single-ended into 50 ohm
+   * - LO drive
+     - 5.000 GHz differential square wave, 0 to 1.0 V at each EMF, 20 ps edges, 50 ohm per side
+   * - Bias current
+     - 100 uA into ibias
+   * - Trim code
+     - 0 to 7, default 3
+   * - Output load
+     - 10 kohm rppd across outp and outn, 1 pF cap_cmim from each to vss
+
+Every row is judged at the four corners below unless it names fewer. The corner of the resistors, capacitors and HBTs follows the process.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - Temperature
+     - res, cap, hbt
+   * - tt
+     - tt
+     - 1.20 V
+     - 27 C
+     - typical
+   * - ss_hot
+     - ss
+     - 1.08 V
+     - 85 C
+     - wcs
+   * - ss_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - ff_cold
+     - ff
+     - 1.32 V
+     - -40 C
+     - bcs
+
+The whole receiver draws 14.72 mA at tt, 12.84 mA at ss_hot, 12.28 mA at ss_cold and 16.84 mA at ff_cold (chain).
+
+The shortest testbench of each block was also run once, outside sign-off, at four crossings of the ranges (``make crossings``): ss_cold_high (ss and wcs passives at 1.32 V and -40 C), ff_hot_low (ff and bcs passives at 1.08 V and 85 C), ss_bcs (ss and bcs passives at 1.08 V and 85 C) and ff_wcs (ff and wcs passives at 1.32 V and -40 C). Every row that these testbenches measure was met there, the balun rows without mismatch. The stretch gain of 30 dB, which is set at tt alone, read 29.63 dB at ss_bcs. vcm read 0.237 V at ss_bcs and 0.329 V at ff_wcs, outside its 0.25 to 0.31 V window, while the transimpedance amplifier kept 59 and 189 mV of headroom there. The design notes (section Crossings) give every figure.
+
+Figures
+-------
+
+The table of figures is generated by ``python3 -m coquina.datasheet`` from the values that ``signoff run`` wrote for the receiver's configuration and for the LNA core's own in ``make test`` on a clean clone at commit 28ae012, with the rows noise_figure, iip3 and model_agreement added from ``signoff sim signoff/coquina_rx.toml model`` at each corner at commit 7705231, whose circuits and testbenches are those of 28ae012. Its first line names the run. Each figure names its source: the model, the schematic or the extracted layout. Extracted layout means that the LNA is the netlist extracted from its drawn layout, with every other block as its schematic. tia_loop and tia_start hold no LNA, so their figures are schematic figures. The row s11 appears twice, once in rx_core (lna_sp) and once for the LNA core alone with its inductors, its bias current and the gm stage as its load (lna_match).
+
+Limits are the specification's, except those of the project's own rows gate_stress, trim_offset, tia_startup and tia_headroom. Min and Max are taken over every corner of the row and, for a sampled row, over every mismatch sample of every corner. A sampled row gives the worst of its tt samples as its typical figure and names the sample of its worst value. A row judged at tt alone, such as the two stretch goals, gives its tt figure. A row that reads not measured was not run and stands in the pending list with its reason.
+
+.. include:: datasheet_figures.rst
+
+.. list-table:: Rows of the table of figures
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Row
+     - Measured as
+   * - ``function_tt``, ``function``
+     - IF tone power over the residual power at the differential output, chain transient, at tt and at every corner
+   * - ``conversion_gain``
+     - RF port voltage to the differential output at a 10 MHz IF and code 3, fitted over one IF period from 60 to 160 ns
+   * - ``s11``
+     - worst input reflection from 4.9 to 5.1 GHz over all eight codes
+   * - ``noise_figure``
+     - DSB noise figure, estimated by the model
+   * - ``iip3``
+     - in-band IIP3 at the RF port, from the model's cascade of gm3 fits to DC sweeps
+   * - ``supply_current``
+     - average supply current over the measured IF period
+   * - ``trim_flatness``
+     - after the trim search, worst LNA differential gain at 4.9 or 5.1 GHz against 5.0 GHz
+   * - ``balun_gain_imbalance``, ``balun_phase_imbalance``
+     - LNA output amplitude ratio, and deviation of the output phase difference from 180 degrees, at 5 GHz and code 3 with mismatch
+   * - ``model_agreement``
+     - magnitude of the model's conversion gain less the chain transient's, at the same corner
+   * - ``tia_stability``, ``tia_cm_stability``
+     - phase margin of the differential and common-mode loops, from the unwrapped loop phase referred to DC
+   * - ``lna_stability``
+     - fall of the LNA output ringing from 1 ns to 4 ns after a short kick at rfin
+   * - ``conversion_gain_stretch``, ``lna_noise_figure_stretch``
+     - stretch goals at tt, printed and gating nothing. The LNA noise figure is a plain RF .noise at 5 GHz
+   * - ``gate_stress``
+     - largest \|Vgs\|, \|Vgd\|, \|Vgb\| or \|Vds\| of a quad switch over the whole chain transient, start-up included
+   * - ``trim_offset``
+     - tank resonance left after the trim search, in trim steps of that corner
+   * - ``tia_startup``
+     - worst distance of either output from vcm 1 us after power-up and after a start with both outputs at vdd
+   * - ``tia_headroom``
+     - smallest Vsd less Vdsat of the tail, input pair and output devices of the transimpedance amplifier
+
+Model and noise figure
+----------------------
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient, so the noise of the clocked quad cannot be simulated. The DSB noise figure is therefore an estimate made by the model (coquina/model.py), which runs its own block testbenches at the corner it is given, on rx_core with the lop switches held on and the LNA extracted from its layout.
+
+The LNA's gain for the gain cascade is V(tanks)/V(rfin) from an .ac at 5.010 GHz, and its noise factor comes from RF .noise at 5 GHz referred to the source EMF. The gm stage's figure is the current into the held-on switches, read through a zero-volt source in each RF pin of the quad, per volt of tank difference, with its own and the switches' drain noise from RF .noise at 5 GHz. Cp is Im(Y)/omega at 5 GHz of each RF node of the quad with both LO phases off, and the TIA's transimpedance, input noise and DC transfer are taken with a noiseless 1/(2 f_LO Cp) across its inputs, the source that the running quad presents. The noise of the tank-filtered LNA converts at the LO fundamental from both sidebands, like the signal. The broadband noise of the gm stage and the switches folds from every odd harmonic, pi^2/8 above its fundamental conversion, and the TIA's noise sits at the IF. The mixer's noise referred to the gm input follows eq. (8) of "A 5 GHz 7.2 dB NF low power direct conversion receiver front-end with balun LNA" (section 3.2.2), and it cascades with the LNA by Friis, halved because the signal and the source's noise arrive in both sidebands.
+
+The IIP3 cascades the intercepts of third-order fits by the intercept rule. The CG and CS devices and the two gm devices are each swept alone about their own gate bias, with their other terminals held at the operating point, and each is weighted by its drive at 5.010 GHz and by its share of its block's output. The TIA's DC transfer is fitted over 100 uA of differential input current either way, with 1/(2 f_LO Cp) across its inputs, because it sets most of the cascade's IIP3. The quad's switches are left out. The model also prints the resonance of every trim code from an AC sweep and the LNA gain that the code 3 resonance predicts at 5.010 GHz, and it runs the chain transient itself to print its conversion gain error.
+
+The table below is generated by ``python3 -m coquina.model_table`` from the model's log at each corner and names its run.
+
+.. include:: datasheet_model.rst
+
+The two-tone transient of ``make twotone`` at tt is compared with the model's IIP3 in the design notes (section Long runs).
+
+Plots
+-----
+
+.. figure:: plots/conversion_gain.png
+
+   Conversion gain of the receiver, from ``make sweeps``.
+
+.. figure:: plots/s11_codes.png
+
+   S11 at each trim code, from ``make sweeps``.
+
+.. figure:: plots/lna_gain_codes.png
+
+   LNA differential gain at each trim code, from ``make sweeps``.
+
+.. figure:: plots/noise_contributions.png
+
+   Noise contributions of the blocks, from the model run at tt.
+
+.. figure:: plots/twotone.png
+
+   Two-tone intermodulation test, from ``make twotone``.
+
+.. figure:: plots/lna_layout.png
+
+   The drawn LNA core, 156 by 173 um, from ``make layout-plot``.
