@@ -4,7 +4,7 @@ ONEOFF := benches/oneoff.toml
 JOBS ?= $(shell nproc)
 CORNER ?= tt
 
-.PHONY: all sim test pytest signoff pending bench layout layout-plot crossings noise-parts clean
+.PHONY: all sim test pytest signoff pending bench layout layout-plot crossings noise-parts twotone sweeps plots clean
 
 all: test
 
@@ -51,6 +51,45 @@ crossings:
 
 noise-parts:
 	signoff sim $(ONEOFF) lna_noise_parts --corner tt --schematic -j 2 --out build/sim/lna_noise_parts
+
+LONG := benches/long.toml
+LONG_JOBS ?= 3
+TWOTONE_LEVELS := -45,-39
+BAND_LO := 4.90e9,4.95e9,5.00e9,5.05e9,5.10e9
+IF_FREQUENCIES := 2.5e6,5e6,10e6,20e6,40e6
+COMPRESSION_LEVELS := -55,-45,-36,-32,-30,-28,-26,-24,-20
+MODEL_RUN ?= build/sim/model/spec/model/tt
+
+# long runs at tt outside CI; each writes its log and results to build/long, failures too
+twotone:
+	@mkdir -p build/long
+	@status=0; \
+	signoff sim $(LONG) twotone --corner tt --at dbm=$(TWOTONE_LEVELS) -j 2 --out build/long/twotone \
+	  > build/long/twotone.txt 2>&1 || status=1; \
+	python3 -m coquina.sweeps report twotone build/long/twotone dbm=$(TWOTONE_LEVELS) \
+	  >> build/long/twotone.txt 2>&1 || status=1; \
+	cat build/long/twotone.txt; exit $$status
+
+sweeps:
+	@mkdir -p build/long
+	@status=0; rm -f build/long/sweeps.txt; \
+	for run in "lna_codes lna_codes" "band sweep lo=$(BAND_LO)" "if sweep fif=$(IF_FREQUENCIES)" \
+	           "compression sweep dbm=$(COMPRESSION_LEVELS)"; do \
+	  set -- $$run; \
+	  echo "== $$1" >> build/long/sweeps.txt; \
+	  signoff sim $(LONG) $$2 --corner tt $${3:+--at $$3} -j $(LONG_JOBS) --out build/long/$$1 \
+	    >> build/long/sweeps.txt 2>&1 || status=1; \
+	  python3 -m coquina.sweeps report $$1 build/long/$$1 $$3 >> build/long/sweeps.txt 2>&1 || status=1; \
+	done; \
+	cat build/long/sweeps.txt; exit $$status
+
+# needs matplotlib
+plots:
+	@mkdir -p build/long
+	@status=0; \
+	python3 -m coquina.plots --long build/long --model $(MODEL_RUN) --out doc/plots \
+	  > build/long/plots.txt 2>&1 || status=1; \
+	cat build/long/plots.txt; exit $$status
 
 clean:
 	rm -rf build

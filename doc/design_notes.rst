@@ -329,6 +329,146 @@ LNA noise figure by eq. (1)
 Planted model fault
    tests/faults/gm_coupling.patch applied to a copy of the tree and ``signoff sim signoff/coquina_rx.toml model --corner tt -j 1`` there read model.nf_db 20.18 dB (missed), with the current into the switches at 0.72 mS per volt against 7.72 mS and the mixer noise at 48.9 nV/rtHz. iip3 and model_agreement were met in that run. The sign-off's own fault run repeats it at every corner.
 
+Long runs at tt
+---------------
+
+The long runs are outside CI. benches/long.toml includes signoff/coquina_rx.toml, so the LNA is its extracted netlist and the other blocks are schematics. Every run is at tt, under the chain bench's conditions: a square-wave LO at 5.000 GHz unless stated, 100 uA into ibias, code 3, 1.20 V, the baseband load and 60 ns of settling. Each figure comes from a least-squares tone fit over a window of whole periods of every tone. Conversion gain is the differential IF amplitude over the RF amplitude at the port, as in the chain bench. Input levels are in dBm available from the 50 ohm source, taken from a fit of the source EMF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Wall time
+     - Result
+   * - two tones, reltol 1e-4
+     - ``make twotone``
+     - 19 min 54 s
+     - products rise 4.05 and 4.03 dB per dB, check failed
+   * - two tones, reltol 1e-5 in the bench
+     - ``make twotone``
+     - 35 min 18 s
+     - products rise 6.29 and 5.69 dB per dB, check failed
+   * - S11 and LNA gain at every code, band, IF and compression sweeps
+     - ``make sweeps``
+     - 39 min 55 s
+     - all figures measured
+   * - pictures
+     - ``make plots``
+     - 5 s
+     - five pictures in doc/plots
+
+Each extracted 160 ns run took 4 to 6 minutes with three at a time. The 460 ns run at a 2.5 MHz IF took 13 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO (GHz), IF 10 MHz
+     - 4.90
+     - 4.95
+     - 5.00
+     - 5.05
+     - 5.10
+   * - conversion gain (dB)
+     - 34.60
+     - 34.68
+     - 34.61
+     - 34.37
+     - 34.01
+
+.. list-table::
+   :header-rows: 1
+
+   * - IF (MHz), LO 5.000 GHz
+     - 2.5
+     - 5
+     - 10
+     - 20
+     - 40
+   * - conversion gain (dB)
+     - 35.74
+     - 35.49
+     - 34.61
+     - 32.21
+     - 27.87
+
+The input 1 dB compression point is -28.94 dBm. The small-signal gain is taken at -55 dBm and the point is interpolated linearly between -30 and -28 dBm. The gain falls 0.003, 0.030, 0.155, 0.50, 1.45, 2.85, 4.47 and 7.99 dB at -45, -36, -32, -30, -28, -26, -24 and -20 dBm. For a cubic these falls would give an intercept of -10.4 dBm at -45 dBm, -11.4 dBm at -36 dBm and -17.5 dBm at -30 dBm, so the compression grows faster than a cubic's as the TIA outputs near their swing. The small-signal figures sit beside the model's -10.28 dBm at tt (section Cascade model), which is the only transistor-level check of the model's IIP3 that these runs give.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - S11, worst from 4.9 to 5.1 GHz
+     - LNA gain at 5.00 GHz
+     - LNA gain at 5.01 GHz
+   * - 0
+     - -20.69 dB
+     - 16.67 dB
+     - 16.78 dB
+   * - 1
+     - -21.59 dB
+     - 17.31 dB
+     - 17.39 dB
+   * - 2
+     - -22.56 dB
+     - 17.65 dB
+     - 17.69 dB
+   * - 3
+     - -23.58 dB
+     - 17.61 dB
+     - 17.61 dB
+   * - 4
+     - -23.87 dB
+     - 17.23 dB
+     - 17.18 dB
+   * - 5
+     - -23.78 dB
+     - 16.60 dB
+     - 16.51 dB
+   * - 6
+     - -23.47 dB
+     - 15.80 dB
+     - 15.70 dB
+   * - 7
+     - -23.10 dB
+     - 14.93 dB
+     - 14.82 dB
+
+Two-tone products not resolved
+   The two-tone run places equal tones at 5.010 and 5.012 GHz. Their IF tones are at 10 and 12 MHz and the third-order products at 8 and 14 MHz, measured over 500 ns after settling. Each product is paired with the fundamental of its nearer tone, and its intercept is (P1 + P2)/2 + (Pfund - Pproduct)/2. The single figure is the lower of the two intercepts at the lowest level, and it is valid only if both products rise 3 +- 0.25 dB per dB to the higher level. Neither run met that condition. At -45 and -39 dBm, reltol 1e-4 gave intercepts of -10.62, -10.76, -13.78 and -13.89 dBm, and reltol 1e-5 gave -7.51, -9.04, -17.39 and -17.11 dBm. These are not valid IIP3 values, and ``make twotone`` exits with an error.
+
+   Further runs of the same bench on the schematic, under a scratch configuration in build/, show that the products are not resolved. The fundamentals moved less than 0.1 dB with reltol, while the lower and upper products moved as follows (dBV). A schematic run at reltol 1e-5 with no RF input put -154 to -156 dBV into the product bins, so the start-up transient is not the cause. One possible cause, not tested, is that the convergence tolerances scale with each node's level, about 1.2 V on the tanks, while the products are 70 to 90 dB below the tones. A study at reltol 1e-7 with a smaller vntol and maximum step would take about an hour a run on the extracted netlist and was not run, so the model's IIP3 stands unconfirmed by a two-tone transient. The item is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist, reltol
+     - -51 dBm
+     - -45 dBm
+     - -39 dBm
+   * - extracted, 1e-4
+     - not run
+     - -89.0, -89.2
+     - -64.8, -65.0
+   * - extracted, 1e-5
+     - not run
+     - -95.2, -92.6
+     - -57.5, -58.5
+   * - schematic, 1e-4
+     - -109.4, -105.7
+     - -88.7, -88.9
+     - not run
+   * - schematic, 1e-5
+     - -109.9, -104.9
+     - -90.4, -89.7
+     - -56.3, -57.4
+   * - schematic, 1e-6
+     - not run
+     - -71.6, -72.7
+     - -60.2, -61.0
+
+``make plots`` draws conversion_gain.png, s11.png, lna_gain.png, twotone.png and noise.png into doc/plots from the results in build/long. The noise picture reads model_noise.csv from the model's run at tt.
+
 Ring-down with two element orders
 ---------------------------------
 

@@ -26,7 +26,7 @@ The plan was reviewed before any design work against the specification alone, by
      - Ls ties rfin to ground at DC, and every other block input sits behind a coupling cap, so a DC sweep at a block input moves no device and gives no IIP3.
      - blocks iip3
      - Each device's gm3 comes from a DC sweep of its own gate bias around its operating point, weighted by its AC drive at 5 GHz.
-     - The gm3-fit tests on a known cubic (tests/test_model.py), the iip3 row at every corner from the model bench, and the two-tone transient of ``make twotone`` recorded against the model's figure in the design notes.
+     - The gm3-fit tests on a known cubic (tests/test_model.py) and the iip3 row at every corner from the model bench. The two-tone transient of ``make twotone`` is recorded in the design notes, but its third-order products are not resolved, so it stays listed in ``signoff/pending``. The single-tone compression of ``make sweeps``, read as a cubic, gives -10.4 dBm at -45 dBm against the model's -10.3 dBm at tt.
    * - R4
      - With vb_lo near 0.85 V and a 0.45 V gate swing the peak reaches 1.30 V at tt and 1.40 to 1.45 V from gate to bulk at ss_cold. A bench LO that starts at a rail lifts one phase by 0.9 V.
      - costs margin, oxide stress

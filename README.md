@@ -59,12 +59,15 @@ layout/lna.py draws the lna cell from the kit's PCells, 156 by 173 um (27,008 um
     make test         # pytest, make layout, signoff run on every configuration in signoff/, then signoff/pending
     make crossings    # the shortest bench of each block at the four crossings, outside CI
     make noise-parts  # the CG and CS devices' shares of the LNA output noise, on the schematic
+    make twotone      # two-tone transient of the receiver at tt, outside CI
+    make sweeps       # conversion gain over the band and the IF, compression, S11 and LNA gain at every code, at tt
+    make plots        # the datasheet's pictures in doc/plots from the long runs and the model's run at tt
 
-`make bench BENCH=lna_sp CORNER=ss_hot` runs one bench at one corner. CI runs `.ci/run`, which installs what it uses and calls `make test`.
+`make bench BENCH=lna_sp CORNER=ss_hot` runs one bench at one corner, and `make bench BENCH=model CORNER=tt` runs the cascade model, which writes build/sim/model/spec/model/tt/model_noise.csv for `make plots`. CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 ## Tools
 
-The project needs ngspice (45), KLayout (0.30) with the kit's PCell library, Magic and Netgen (which `signoff` runs for LVS and extraction), the IHP SG13G2 kit (0.3.0) under `$PDK_ROOT`, Python 3 with numpy and pytest (from PyPI), and `signoff`, the sign-off command that runs the benches at every corner and judges each figure against the specification. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Every package named here was available.
+The project needs ngspice (45), KLayout (0.30) with the kit's PCell library, Magic and Netgen (which `signoff` runs for LVS and extraction), the IHP SG13G2 kit (0.3.0) under `$PDK_ROOT`, Python 3 with numpy and pytest (from PyPI), matplotlib with its dependency Pillow (from PyPI) for `make plots` alone, and `signoff`, the sign-off command that runs the benches at every corner and judges each figure against the specification. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Every package named here was available.
 
 ## Layout of the repository
 
@@ -72,8 +75,8 @@ The project needs ngspice (45), KLayout (0.30) with the kit's PCell library, Mag
 |---|---|
 | spice/ | one subcircuit a block: lna, bias, gm, quad, tia_amp, tia_net, with the parents tia, rx_core and rx and the lumped inductor |
 | layout/ | lna.py, the script that draws the LNA core, and plot.py, which draws its picture |
-| benches/ | ngspice decks: chain, lna_sp, lna_ac, lna_noise, lna_kick, lna_match, tia_loop, tia_start, with their shared front ends, and oneoff.toml, the configuration of the crossing corners and the outside-CI benches |
-| coquina/ | the measurements each bench's post runs, and the trim search |
+| benches/ | ngspice decks: chain, lna_sp, lna_ac, lna_noise, lna_kick, lna_match, tia_loop, tia_start, with their shared front ends, oneoff.toml, the configuration of the crossing corners and the outside-CI benches, and long.toml with the decks of the long runs (twotone, sweep, lna_codes) |
+| coquina/ | the measurements each bench's post runs, the trim search, the cascade model (model.py), the long runs' measurements and pictures, and the generators of the datasheet's tables |
 | signoff/ | the two configurations (coquina_rx.toml for the receiver, lna.toml for the drawn core), the locked limits copied from the specification, and the pending list |
-| tests/ | pytest tests of the measurements and the trim search, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design review, design notes and plots |
+| tests/ | pytest tests of the measurements, the trim search, the model and the generators, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | datasheet, design review, design notes and plots |
