@@ -327,7 +327,7 @@ LNA noise figure by eq. (1)
    The model also prints eq. (1) of the paper on the balun LNA front end from its device fits, with each tank's load taken from its gain (model.lna_nf_hand_db). It reads 2.57 dB at tt against 3.25 dB from .noise, which includes the inductors' loss, the gate feeds and the gate noise.
 
 Planted model fault
-   tests/faults/gm_coupling.patch applied to a copy of the tree and ``signoff sim signoff/coquina_rx.toml model --corner tt -j 1`` there read model.nf_db 20.18 dB (missed), with the current into the switches at 0.72 mS per volt against 7.72 mS and the mixer noise at 48.9 nV/rtHz. iip3 and model_agreement were met in that run. The sign-off's own fault run repeats it at every corner.
+   tests/faults/gm_coupling.patch applied to a copy of the tree and ``signoff sim signoff/coquina_rx.toml model --corner tt -j 1`` there read model.nf_db 20.18 dB (missed), with the current into the switches at 0.72 mS per volt against 7.72 mS and the mixer noise at 48.9 nV/rtHz. iip3 and model_agreement were met in that run. The sign-off's own fault run in ``make test`` on a clean clone at commit 7f63be4 read 18.4 to 22.0 dB at the four corners, every one outside the limit. The same run repeated every model figure of the table above.
 
 Long runs at tt
 ---------------
@@ -482,6 +482,6 @@ build/extracted/lna.spice, written by ``signoff extract signoff/lna.toml lna``, 
 CI time
 -------
 
-``.ci/run`` on a clean clone with an empty HOME, which ran pytest, ``make layout`` and ``signoff run`` on both configurations with both faults, took 7 min 34 s of wall time with -j 8, of which the spec check of signoff/coquina_rx.toml took 6 min 32 s. With -j 2 (``JOBS ?= 2`` in the clone's Makefile) it took 16 min 47 s, while the crossing runs and a schematic run held four to six of the other cores. Both are inside the 30 minute aim. The chain transient on the extracted core is the longest single run, at about 7 to 8 minutes a corner.
+``.ci/run`` on a clean clone at commit 7f63be4 with an empty HOME, which ran pytest, ``make layout`` and ``signoff run`` on both configurations with all three faults, took 17 min 31 s of wall time with -j 8, inside the 30 minute aim. Its spec check of signoff/coquina_rx.toml took 546 s, led by the chain and the model, whose own chain makes it the longest run at about 7 to 9 minutes a corner, and its fault runs 441 s, led by gm_coupling, which reruns the model at every corner. Both configurations ended SIGNOFF PASS. The run with -j 2 was not repeated for this release. Before the model, ``.ci/run`` took 7 min 34 s with -j 8 and 16 min 47 s with -j 2, while the crossing runs and a schematic run held four to six of the other cores.
 
 The first cut, all schematic and with one configuration, took 1 min 39 s for ``signoff run`` with -j 8 and 4 min 59 s with -j 2.

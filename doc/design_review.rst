@@ -136,7 +136,7 @@ The plan for the drawn core and the model was read once more against the specifi
      - Once lna has its layout key, every bench of the models configuration simulates the netlist extracted from the GDS, so a model fault planted in spice/lna.spice changes nothing and is never caught.
      - the model fault is never caught
      - The model fault is planted in the gm stage, which stays schematic. Its input coupling caps are drawn at 2.6 um for 26 um on a side.
-     - The [[fault]] gm_coupling in signoff/coquina_rx.toml, which must fail noise_figure at every corner (20.2 dB at tt in a patched copy).
+     - The [[fault]] gm_coupling in signoff/coquina_rx.toml, which fails noise_figure at every corner (18.4 to 22.0 dB in ``make test`` at commit 7f63be4).
    * - R19
      - A baseband gain check from the gm input sees the input coupling corner at 18 MHz and the output coupling in series with the TIA input, and reads 8 to 24 dB low whatever the mixer does.
      - false fail of the R1 check

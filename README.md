@@ -17,7 +17,7 @@ Every circuit is a hand-written SPICE subcircuit in spice/ on the kit's sg13_lv 
 
 ## Results
 
-Figures from `make test` on a clean clone at commit 28ae012, which ran `signoff run` on signoff/coquina_rx.toml and signoff/lna.toml, and, for the three model rows, from `signoff sim signoff/coquina_rx.toml model` at each corner at commit 7705231, whose circuits and benches are those of 28ae012. The LNA is simulated as the netlist extracted from its drawn layout in every bench that holds it. The other blocks are simulated as their schematics with estimated wire loads, and tia_loop and tia_start replace the LNA by its two tank inductors, so their rows are schematic figures. The balun rows are the worst of 20 mismatch samples at each corner. doc/design_notes.rst gives every row on the schematic beside these.
+Figures from `make test` on a clean clone at commit 7f63be4, which ran `signoff run` on signoff/coquina_rx.toml and signoff/lna.toml, with an empty HOME, in 17 min 31 s with -j 8. The LNA is simulated as the netlist extracted from its drawn layout in every bench that holds it. The other blocks are simulated as their schematics with estimated wire loads, and tia_loop and tia_start replace the LNA by its two tank inductors, so their rows are schematic figures. The balun rows are the worst of 20 mismatch samples at each corner. doc/design_notes.rst gives every row on the schematic beside these.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
@@ -42,7 +42,7 @@ Figures from `make test` on a clean clone at commit 28ae012, which ran `signoff 
 | IIP3 | at least -18 dBm | -10.3 dBm | -10.6 dBm (ff_cold) | model, extracted LNA |
 | model against the chain, conversion gain | at most 1 dB | 0.10 dB | 0.53 dB (ff_cold) | model and chain, extracted LNA |
 
-signoff/lna.toml ends SIGNOFF PASS: the drawn core has no DRC error, matches its schematic in LVS, meets S11 at every corner and its layout fault is caught. In signoff/coquina_rx.toml the planted TIA fault must fail tia_stability and the planted gm-stage fault must fail noise_figure, at every corner. What is not built or not met stands in `signoff/pending`, each row with its reason. Only SIGNOFF PASS is signed off.
+Both configurations end SIGNOFF PASS in that run. signoff/lna.toml: the drawn core has no DRC error, matches its schematic in LVS, meets S11 at every corner and its layout fault is caught. signoff/coquina_rx.toml: every row is met at every corner, the planted TIA fault fails tia_stability at every corner (29.8 to 33.5 deg) and the planted gm-stage fault fails noise_figure at every corner (18.4 to 22.0 dB). What is not built or not met stands in `signoff/pending`, each row with its reason. Only SIGNOFF PASS is signed off.
 
 The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners, its source and the run that made it, the model's block figures, and the plots of the long runs.
 
