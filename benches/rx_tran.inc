@@ -1,4 +1,4 @@
-* rx as the chain bench runs it, with the lo frequency a parameter
+* rx under the chain's lo, bias, trim code, supply and baseband load, with the lo frequency a parameter
 
 .param lo=5.000e9 settle=60n
 

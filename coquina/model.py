@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from coquina import chain, rf, trim
-from coquina.ngspice import SimulationError, command_environment, run_deck
+from coquina.ngspice import CONTROL, SimulationError, command_environment, run_deck, static_bench
 from coquina.wrdata import DataError, column, print_figure, read_printed, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -168,8 +168,7 @@ def available_dbm(port_amplitude, port_per_emf):
     at the port."""
     if not (port_amplitude > 0 and port_per_emf > 0):
         raise DataError("amplitude and port-to-EMF ratio must be positive")
-    emf = port_amplitude / port_per_emf
-    return 10 * math.log10(emf ** 2 / (8 * SOURCE_OHMS) / 1e-3)
+    return rf.available_dbm(port_amplitude / port_per_emf)
 
 
 # resonance
@@ -332,17 +331,6 @@ def device_fingers(lines, device):
 
 # decks
 
-def includes(header, netlist, rx_file):
-    return [
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f'.include "{ROOT / "spice" / "tia.spice"}"',
-        f'.include "{rx_file}"',
-        f'.include "{ROOT / "benches" / "static_rx.inc"}"',
-        "",
-    ]
-
-
 def sensed_rx(text):
     """rx_core with a zero-volt source in each of the quad's RF pins, so that
     the current into the switches can be read."""
@@ -355,17 +343,8 @@ def sensed_rx(text):
 
 def rf_deck(header, netlist, rx_file):
     op_names = []
-    lines = ["* cascade model, rf block benches with the lop switches held on"]
-    lines += includes(header, netlist, rx_file)
-    lines += [
-        "vrf rf_source 0 dc 0 ac 1",
-        "rrf rf_source rfin 50",
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "op",
-    ]
+    lines = static_bench("* cascade model, rf block benches", header, netlist, rx_file) + CONTROL
+    lines.append("op")
     for device in DEVICES:
         for terminal in TERMINALS:
             node = device.probe(getattr(device, terminal))
@@ -418,15 +397,13 @@ def trim_file(code):
 def cp_deck(header, netlist, rx_file):
     """Both lo phases off. A unit current into one RF node of the quad at a
     time gives that node's admittance."""
-    lines = ["* cascade model, quad input capacitance with both lo phases off"]
-    lines += includes(header, netlist, rx_file)
+    lines = static_bench("* cascade model, quad input capacitance with both lo phases off",
+                         header, netlist, rx_file, drive=False)
     lines += [
         "iprobe_p 0 xdut.gm_outp dc 0 ac 1",
         "iprobe_n 0 xdut.gm_outn dc 0 ac 0",
         "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
+    ] + CONTROL + [
         f"alter vgate_p dc={-OFF_GATE:g}",
         f"ac lin 1 {F_LO:g} {F_LO:g}",
         "let node_p = v(xdut.gm_outp)",
@@ -446,15 +423,13 @@ def cp_deck(header, netlist, rx_file):
 def tia_deck(header, netlist, rx_file, rp):
     """Baseband transimpedance, noise and DC transfer with Rp across the TIA
     inputs. Rp is noiseless, because it stands for switched capacitance."""
-    lines = ["* cascade model, tia with the switched-capacitor resistance across its inputs"]
-    lines += includes(header, netlist, rx_file)
+    lines = static_bench("* cascade model, tia with the switched-capacitor resistance across its inputs",
+                         header, netlist, rx_file, drive=False)
     lines += [
         f"rswitched xdut.if_p xdut.if_n {rp:.6g} noisy=0",
         "iin xdut.if_n xdut.if_p dc 0 ac 1",
         "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
+    ] + CONTROL + [
         f"ac lin 1 {F_IF:g} {F_IF:g}",
         "let output = v(outp) - v(outn)",
         "wrdata model_tia.dat output",
@@ -474,7 +449,7 @@ def fit_deck(header, netlist_text, voltages):
     """Each device's fingers alone, at its own operating point, with its gate
     swept about its bias."""
     lines = ["* cascade model, gate sweeps for the gm3 fits", f'.include "{header}"', ""]
-    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    control = list(CONTROL)
     for device in DEVICES:
         nets = {device.gate: f"{device.name}_g", device.drain: f"{device.name}_d",
                 device.source: f"{device.name}_s"}

@@ -8,6 +8,28 @@ class SimulationError(RuntimeError):
     pass
 
 
+ROOT = Path(__file__).resolve().parents[1]
+
+CONTROL = [".control", "set wr_singlescale", "set wr_vecnames"]
+
+
+def static_bench(title, header, netlist, rx_file=ROOT / "spice" / "rx.spice", drive=True):
+    """Deck lines of rx_core with the lop switches held on, its port on the
+    50 ohm source, which carries the AC drive unless drive is off."""
+    return [
+        title,
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{ROOT / "spice" / "tia.spice"}"',
+        f'.include "{rx_file}"',
+        f'.include "{ROOT / "benches" / "static_rx.inc"}"',
+        "",
+        "vrf rf_source 0 dc 0" + " ac 1" * drive,
+        "rrf rf_source rfin 50",
+        "",
+    ]
+
+
 # ngspice often exits 0 after a failed analysis in batch mode, so its log
 # is read as well
 LOG_ERRORS = re.compile(r"^\s*error\b|simulation\(s\) aborted|doAnalyses:|singular matrix"

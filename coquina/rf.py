@@ -51,6 +51,13 @@ def at_frequency(frequency, values, target, path="data"):
     return values[index]
 
 
+def available_dbm(emf_amplitude):
+    """Power available from the 50 ohm source of an EMF amplitude, in dBm."""
+    if not emf_amplitude > 0:
+        raise DataError("no tone in the source")
+    return 10 * math.log10(emf_amplitude ** 2 / (8 * SOURCE_OHMS) / 1e-3)
+
+
 # input match
 
 def s11_db(source, port):

@@ -7,10 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from coquina import chain, rf, trim
-from coquina.wrdata import DataError, print_figure, read_wrdata, run_post
+from coquina.wrdata import DataError, print_figure, read_printed, read_wrdata, run_post
 
-SOURCE_OHMS = 50.0
-MILLIWATT = 1e-3
 
 # the source's fitted level must match the deck's parameter this closely
 LEVEL_TOLERANCE_DB = 0.02
@@ -33,23 +31,8 @@ NOISE_SUM_TOLERANCE = 0.5
 
 def read_parameters(path, names):
     """The deck's own parameters, printed as 'name = value' lines."""
-    path = Path(path)
-    if not path.is_file():
-        raise DataError(f"{path}: no such file")
     values = {}
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        name, equals, text = line.partition("=")
-        name = name.strip()
-        try:
-            value = float(text)
-        except ValueError:
-            raise DataError(f"{path}: unparsed line '{line.strip()}'") from None
-        if not equals or not name:
-            raise DataError(f"{path}: unparsed line '{line.strip()}'")
-        if not math.isfinite(value):
-            raise DataError(f"{path}: {name} is not finite")
+    for name, value in read_printed(path):
         if name in values:
             raise DataError(f"{path}: {name} written twice")
         values[name] = value
@@ -113,12 +96,6 @@ def fit_tones(time, signal, frequencies):
             for index in range(len(frequencies))]
 
 
-def available_dbm(emf_amplitude):
-    if not emf_amplitude > 0:
-        raise DataError("no tone in the source")
-    return 10 * math.log10(emf_amplitude ** 2 / (8 * SOURCE_OHMS) / MILLIWATT)
-
-
 def dbv(amplitude, what="tone"):
     if not amplitude > 0:
         raise DataError(f"no {what} at the output")
@@ -149,7 +126,7 @@ def measure_sweep(data, parameters, path="data"):
     (port_amplitude,) = fit_tones(clipped_time, port, [rf_hz])
     (output,) = fit_tones(clipped_time, outp - outn, [fif])
 
-    level = available_dbm(emf)
+    level = rf.available_dbm(emf)
     check_level(level, parameters["level_dbm"])
     if not port_amplitude > 0:
         raise DataError(f"{path}: no tone at the RF port")
@@ -206,7 +183,7 @@ def measure_twotone(data, parameters, path="data"):
     product_low, fundamental_low, fundamental_high, product_high = fit_tones(
         clipped_time, outp - outn, [plan["product_low"], plan["if_low"], plan["if_high"], plan["product_high"]])
 
-    level_low, level_high = available_dbm(emf_low), available_dbm(emf_high)
+    level_low, level_high = rf.available_dbm(emf_low), rf.available_dbm(emf_high)
     check_level(level_low, parameters["level_dbm"], "the lower tone")
     check_level(level_high, parameters["level_dbm"], "the upper tone")
     for side, product, fundamental in (("lower", product_low, fundamental_low),

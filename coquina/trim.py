@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from coquina.ngspice import SimulationError, command_environment, run_deck
+from coquina.ngspice import CONTROL, SimulationError, command_environment, run_deck, static_bench
 from coquina.wrdata import DataError, column, print_figure, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -140,21 +140,7 @@ def search(sweeps):
 
 
 def deck_text(header, netlist):
-    lines = [
-        "* trim search over the eight codes",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f'.include "{ROOT / "spice" / "tia.spice"}"',
-        f'.include "{ROOT / "spice" / "rx.spice"}"',
-        f'.include "{ROOT / "benches" / "static_rx.inc"}"',
-        "",
-        "vrf rf_source 0 dc 0 ac 1",
-        "rrf rf_source rfin 50",
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-    ]
+    lines = static_bench("* trim search over the eight codes", header, netlist) + CONTROL
     lines += sweep_lines(sweep_file)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)

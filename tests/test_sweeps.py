@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from coquina import sweeps
+from coquina import rf, sweeps
 from coquina.wrdata import DataError, read_wrdata
 import postfiles
 
@@ -224,7 +224,7 @@ def test_twotone_intercept_of_unequal_tones():
         emf_low, emf_high = sweeps.fit_tones(clipped, source, tones)
         product_low, fundamental_low, fundamental_high, product_high = sweeps.fit_tones(
             clipped, output, [8e6, 10e6, 12e6, 14e6])
-        levels = (sweeps.available_dbm(emf_low), sweeps.available_dbm(emf_high))
+        levels = (rf.available_dbm(emf_low), rf.available_dbm(emf_high))
         assert levels == pytest.approx((low_dbm, high_dbm), abs=0.005)
         figures[low_dbm] = (sweeps.intercept_dbm(*levels, fundamental_low, product_low),
                             sweeps.intercept_dbm(*levels, fundamental_high, product_high))
