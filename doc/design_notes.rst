@@ -266,7 +266,7 @@ The trim search keeps one spare code at each end at every crossing, as at the CI
 Cascade model
 -------------
 
-The figures below are from ``signoff sim signoff/coquina_rx.toml model --corner CORNER -j 1`` at each CI corner at commit 7705231, with the LNA extracted from its layout. The model's own chain transient is the CI chain bench, so its chain figures equal the chain's rows.
+The figures below are the model bench's at each CI corner in ``make test`` on a clean clone at commit ff87b0b, with the LNA extracted from its layout. The model's own chain transient is the CI chain bench, so its chain figures equal the chain's rows.
 
 .. list-table::
    :header-rows: 1
@@ -280,12 +280,12 @@ The figures below are from ``signoff sim signoff/coquina_rx.toml model --corner 
      - 4.97 dB
      - 7.38 dB
      - 4.91 dB
-     - 3.74 dB
+     - 3.75 dB
    * - IIP3 (model.iip3_dbm)
-     - -10.28 dBm
+     - -10.29 dBm
      - -6.73 dBm
      - -7.36 dBm
-     - -10.61 dBm
+     - -10.62 dBm
    * - conversion gain, model against chain
      - 34.51 against 34.61 dB
      - 29.97 against 29.75 dB
@@ -305,12 +305,12 @@ The figures below are from ``signoff sim signoff/coquina_rx.toml model --corner 
      - 4.93 nV/rtHz
      - 6.15 nV/rtHz
      - 4.31 nV/rtHz
-     - 3.82 nV/rtHz
+     - 3.83 nV/rtHz
    * - Cp, both phases off
-     - 312 fF
+     - 313 fF
      - 291 fF
      - 298 fF
-     - 317 fF
+     - 319 fF
 
 At tt the LNA makes 52% of the excess noise of the DSB noise figure, the gm stage and the switches 19% and the TIA 29% (model_noise.csv of the tt run).
 
@@ -323,11 +323,14 @@ Mixer noise above its budget
 gm stage near its third-order null at ss_hot
    The gm devices' third-order coefficient nearly vanishes at ss_hot, so their intercept reads 8.6 V of differential input there against 2.0 to 2.4 V at the other corners. The cascade at ss_hot is set by the TIA and the LNA, and the gm stage's figure there is not a margin.
 
+Port left open in two model benches
+   The first model's Cp and TIA benches left rfin on Ls alone, without the 50 ohm source that every other static bench puts on it. The static bench lines are now written once, in coquina/ngspice.py, for the trim search and every model bench. With the port loaded, Cp at tt moved from 311.8 to 312.8 fF and the noise figure from 4.967 to 4.972 dB (``signoff sim signoff/coquina_rx.toml model --corner tt`` before and after).
+
 LNA noise figure by eq. (1)
    The model also prints eq. (1) of the paper on the balun LNA front end from its device fits, with each tank's load taken from its gain (model.lna_nf_hand_db). It reads 2.57 dB at tt against 3.25 dB from .noise, which includes the inductors' loss, the gate feeds and the gate noise.
 
 Planted model fault
-   tests/faults/gm_coupling.patch applied to a copy of the tree and ``signoff sim signoff/coquina_rx.toml model --corner tt -j 1`` there read model.nf_db 20.18 dB (missed), with the current into the switches at 0.72 mS per volt against 7.72 mS and the mixer noise at 48.9 nV/rtHz. iip3 and model_agreement were met in that run. The sign-off's own fault run in ``make test`` on a clean clone at commit 7f63be4 read 18.4 to 22.0 dB at the four corners, every one outside the limit. The same run repeated every model figure of the table above.
+   tests/faults/gm_coupling.patch applied to a copy of the tree and ``signoff sim signoff/coquina_rx.toml model --corner tt -j 1`` there read model.nf_db 20.18 dB (missed), with the current into the switches at 0.72 mS per volt against 7.72 mS and the mixer noise at 48.9 nV/rtHz. iip3 and model_agreement were met in that run. The sign-off's own fault run in ``make test`` on a clean clone at commit ff87b0b read 18.4 to 22.0 dB at the four corners, every one outside the limit.
 
 Long runs at tt
 ---------------
@@ -392,7 +395,7 @@ Each extracted 160 ns run took 4 to 6 minutes with three at a time. The 460 ns r
      - 32.21
      - 27.87
 
-The input 1 dB compression point is -28.94 dBm. The small-signal gain is taken at -55 dBm and the point is interpolated linearly between -30 and -28 dBm. The gain falls 0.003, 0.030, 0.155, 0.50, 1.45, 2.85, 4.47 and 7.99 dB at -45, -36, -32, -30, -28, -26, -24 and -20 dBm. For a cubic these falls would give an intercept of -10.4 dBm at -45 dBm, -11.4 dBm at -36 dBm and -17.5 dBm at -30 dBm, so the compression grows faster than a cubic's as the TIA outputs near their swing. The small-signal figures sit beside the model's -10.28 dBm at tt (section Cascade model), which is the only transistor-level check of the model's IIP3 that these runs give.
+The input 1 dB compression point is -28.94 dBm. The small-signal gain is taken at -55 dBm and the point is interpolated linearly between -30 and -28 dBm. The gain falls 0.003, 0.030, 0.155, 0.50, 1.45, 2.85, 4.47 and 7.99 dB at -45, -36, -32, -30, -28, -26, -24 and -20 dBm. For a cubic these falls would give an intercept of -10.4 dBm at -45 dBm, -11.4 dBm at -36 dBm and -17.5 dBm at -30 dBm, so the compression grows faster than a cubic's as the TIA outputs near their swing. The small-signal figures sit beside the model's -10.29 dBm at tt (section Cascade model), which is the only transistor-level check of the model's IIP3 that these runs give.
 
 .. list-table::
    :header-rows: 1
@@ -482,6 +485,6 @@ build/extracted/lna.spice, written by ``signoff extract signoff/lna.toml lna``, 
 CI time
 -------
 
-``.ci/run`` on a clean clone at commit 7f63be4 with an empty HOME, which ran pytest, ``make layout`` and ``signoff run`` on both configurations with all three faults, took 17 min 31 s of wall time with -j 8, inside the 30 minute aim. Its spec check of signoff/coquina_rx.toml took 546 s, led by the chain and the model, whose own chain makes it the longest run at about 7 to 9 minutes a corner, and its fault runs 441 s, led by gm_coupling, which reruns the model at every corner. Both configurations ended SIGNOFF PASS. The run with -j 2 was not repeated for this release. Before the model, ``.ci/run`` took 7 min 34 s with -j 8 and 16 min 47 s with -j 2, while the crossing runs and a schematic run held four to six of the other cores.
+``.ci/run`` on a clean clone at commit ff87b0b with an empty HOME, which ran pytest, ``make layout`` and ``signoff run`` on both configurations with all three faults, took 17 min 1 s of wall time with -j 8, inside the 30 minute aim. Its spec check of signoff/coquina_rx.toml took 520 s, led by the chain and the model, whose own chain makes it the longest run at about 7 to 9 minutes a corner, and its fault runs 444 s, led by gm_coupling, which reruns the model at every corner. Both configurations ended SIGNOFF PASS. The run with -j 2 was not repeated for this release. Before the model, ``.ci/run`` took 7 min 34 s with -j 8 and 16 min 47 s with -j 2, while the crossing runs and a schematic run held four to six of the other cores.
 
 The first cut, all schematic and with one configuration, took 1 min 39 s for ``signoff run`` with -j 8 and 4 min 59 s with -j 2.

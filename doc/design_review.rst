@@ -51,7 +51,7 @@ The plan was reviewed before any design work against the specification alone, by
      - The worst-corner budget summed to 26 dB, not 27, and left out the 10 MHz IF against the 20 MHz pole, which costs 1.0 to 1.35 dB. The worst corner came to 24.7 to 25.3 dB.
      - conversion_gain at the limit
      - The budget carries the IF pole and the detuning at the default code, with Rf about 700 ohm and Cf about 11 pF, for 26.6 dB at the worst corner.
-     - The chain at every corner (conversion_gain), and the TIA's closed-loop transimpedance at 10 MHz with 1/(2 f_LO Cp) across its inputs, printed by the model at every corner (model.tia_transimpedance_ohm, 1423 ohm at tt).
+     - The chain at every corner (conversion_gain), and the TIA's closed-loop transimpedance at 10 MHz with 1/(2 f_LO Cp) across its inputs, printed by the model at every corner (model.tia_transimpedance_ohm, 1422 ohm at tt).
    * - R9
      - A 1 ps maximum step forces 160,000 steps in the chain, and three faults in one configuration leave the model fault two waves at two cores. The estimate was 26 to 35 minutes on 8 cores.
      - misses the 30 minute aim
@@ -136,7 +136,7 @@ The plan for the drawn core and the model was read once more against the specifi
      - Once lna has its layout key, every bench of the models configuration simulates the netlist extracted from the GDS, so a model fault planted in spice/lna.spice changes nothing and is never caught.
      - the model fault is never caught
      - The model fault is planted in the gm stage, which stays schematic. Its input coupling caps are drawn at 2.6 um for 26 um on a side.
-     - The [[fault]] gm_coupling in signoff/coquina_rx.toml, which fails noise_figure at every corner (18.4 to 22.0 dB in ``make test`` at commit 7f63be4).
+     - The [[fault]] gm_coupling in signoff/coquina_rx.toml, which fails noise_figure at every corner (18.4 to 22.0 dB in ``make test`` at commit ff87b0b).
    * - R19
      - A baseband gain check from the gm input sees the input coupling corner at 18 MHz and the output coupling in series with the TIA input, and reads 8 to 24 dB low whatever the mixer does.
      - false fail of the R1 check
@@ -151,5 +151,5 @@ The plan for the drawn core and the model was read once more against the specifi
      - With one phase held on, the quad's RF node sees an on switch into the TIA input, so Im(Y)/omega reads 0.30 to 0.38 pF against 0.2 pF and the noise figure moves by 1 to 5 dB.
      - noise_figure off by 1 to 5 dB
      - Cp comes from a unit current into each RF node of the quad with both phases off (vb_lop = vb_lon = vb_lo - 0.35 V), as Im(Y)/omega at 5 GHz.
-     - model.cp_ff at every corner (312 fF at tt, with the gm stage's output devices behind their coupling caps), and the model tests of Cp from a known capacitance.
+     - model.cp_ff at every corner (313 fF at tt, with the gm stage's output devices behind their coupling caps), and the model tests of Cp from a known capacitance.
 

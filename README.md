@@ -17,7 +17,7 @@ Every circuit is a hand-written SPICE subcircuit in spice/ on the kit's sg13_lv 
 
 ## Results
 
-Figures from `make test` on a clean clone at commit 7f63be4, which ran `signoff run` on signoff/coquina_rx.toml and signoff/lna.toml, with an empty HOME, in 17 min 31 s with -j 8. The LNA is simulated as the netlist extracted from its drawn layout in every bench that holds it. The other blocks are simulated as their schematics with estimated wire loads, and tia_loop and tia_start replace the LNA by its two tank inductors, so their rows are schematic figures. The balun rows are the worst of 20 mismatch samples at each corner. doc/design_notes.rst gives every row on the schematic beside these.
+Figures from `make test` on a clean clone at commit ff87b0b, which ran `signoff run` on signoff/coquina_rx.toml and signoff/lna.toml, with an empty HOME, in 17 min 1 s with -j 8. The LNA is simulated as the netlist extracted from its drawn layout in every bench that holds it. The other blocks are simulated as their schematics with estimated wire loads, and tia_loop and tia_start replace the LNA by its two tank inductors, so their rows are schematic figures. The balun rows are the worst of 20 mismatch samples at each corner. doc/design_notes.rst gives every row on the schematic beside these.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
@@ -40,7 +40,7 @@ Figures from `make test` on a clean clone at commit 7f63be4, which ran `signoff 
 | conversion gain (stretch) | at least 30 dB at tt | 34.6 dB | | extracted LNA, chain transient |
 | DSB noise figure (estimate) | at most 9 dB | 4.97 dB | 7.38 dB (ss_hot) | model, extracted LNA |
 | IIP3 | at least -18 dBm | -10.3 dBm | -10.6 dBm (ff_cold) | model, extracted LNA |
-| model against the chain, conversion gain | at most 1 dB | 0.10 dB | 0.53 dB (ff_cold) | model and chain, extracted LNA |
+| model against the chain, conversion gain | at most 1 dB | 0.10 dB | 0.54 dB (ff_cold) | model and chain, extracted LNA |
 
 Both configurations end SIGNOFF PASS in that run. signoff/lna.toml: the drawn core has no DRC error, matches its schematic in LVS, meets S11 at every corner and its layout fault is caught. signoff/coquina_rx.toml: every row is met at every corner, the planted TIA fault fails tia_stability at every corner (29.8 to 33.5 deg) and the planted gm-stage fault fails noise_figure at every corner (18.4 to 22.0 dB). What is not built or not met stands in `signoff/pending`, each row with its reason. Only SIGNOFF PASS is signed off.
 
