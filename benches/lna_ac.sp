@@ -11,8 +11,8 @@ set wr_singlescale
 set wr_vecnames
 ac lin 3 5.0g 5.02g
 let port = v(rfin)
-let tank_p = v(xdut.lna_outp)
-let tank_n = v(xdut.lna_outn)
+let tank_p = v(xdut.lna_outp) - v(vss)
+let tank_n = v(xdut.lna_outn) - v(vss)
 wrdata lna_ac.dat port tank_p tank_n
 .endc
 .end

@@ -15,8 +15,8 @@ foreach code 0 1 2 3 4 5 6 7
   ac lin 201 4.5g 5.5g
   let source = v(rf_source)
   let port = v(rfin)
-  let tank_p = v(xdut.lna_outp)
-  let tank_n = v(xdut.lna_outn)
+  let tank_p = v(xdut.lna_outp) - v(vss)
+  let tank_n = v(xdut.lna_outn) - v(vss)
   wrdata lna_codes_code{$code}.dat source port tank_p tank_n
 end
 .endc

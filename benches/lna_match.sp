@@ -3,39 +3,42 @@ coquina-rx lna_match, input reflection of the lna core alone at every trim code
 
 .param code=3
 
+* supply through the bond
 vsupply vdd_source 0 {vdd}
-rsupply vdd_source vdd 1
+rsupply vdd_source vdd_bond 0.3
+lsupply vdd_bond vdd 1n
+lground vss 0 0.1n
 
 vrf rf_source 0 dc 0 ac 1
 rrf rf_source rfin 50
 
 * lumped inductors off the drawn core, as in rx_core
-xls rfin 0 inductor l=3.3n
+xls rfin vss inductor l=3.3n
 xlp vdd lna_outp inductor l=1.05n
 xln vdd lna_outn inductor l=0.525n
 
 * bias currents from sources with 1 meg and 1 pf
-ilna 0 ib_lna 100u
-rlna ib_lna 0 1meg
-clna ib_lna 0 1p
-igm 0 ib_gm 100u
-rgm ib_gm 0 1meg
-cgm ib_gm 0 1p
+ilna vss ib_lna 100u
+rlna ib_lna vss 1meg
+clna ib_lna vss 1p
+igm vss ib_gm 100u
+rgm ib_gm vss 1meg
+cgm ib_gm vss 1p
 
-* trim2 is the msb
-vtrim2 trim2_source 0 {vdd*floor(code/4)}
-vtrim1 trim1_source 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vtrim0 trim0_source 0 {vdd*(code-2*floor(code/2))}
+* trim2 is the msb, each pin driven to the ip's own vss or vdd
+etrim2 trim2_source vss vdd vss {floor(code/4)}
+etrim1 trim1_source vss vdd vss {floor(code/2)-2*floor(code/4)}
+etrim0 trim0_source vss vdd vss {code-2*floor(code/2)}
 rtrim2 trim2_source trim2 1k
 rtrim1 trim1_source trim1 1k
 rtrim0 trim0_source trim0 1k
 
-xdut rfin lna_outp lna_outn ib_lna trim2 trim1 trim0 vdd 0 lna
+xdut rfin lna_outp lna_outn ib_lna trim2 trim1 trim0 vdd vss lna
 
 * gm stage as the load, each output into about 50 ohm as an on switch of the running quad
-xload lna_outp lna_outn gm_outp gm_outn ib_gm vdd 0 gm
-xrquadp gm_outp 0 0 rppd w=10u l=2u
-xrquadn gm_outn 0 0 rppd w=10u l=2u
+xload lna_outp lna_outn gm_outp gm_outn ib_gm vdd vss gm
+xrquadp gm_outp vss vss rppd w=10u l=2u
+xrquadn gm_outn vss vss rppd w=10u l=2u
 
 .control
 set wr_singlescale

@@ -2,31 +2,34 @@
 
 .param code=3
 
+* supply through the bond
 vsupply vdd_source 0 {vdd}
-rsupply vdd_source vdd 1
+rsupply vdd_source vdd_bond 0.3
+lsupply vdd_bond vdd 1n
+lground vss 0 0.1n
 
-vlop lop_source 0 0.5
-vlon lon_source 0 0.5
+vlop lop_source vss 0.5
+vlon lon_source vss 0.5
 rlop lop_source lop 50
 rlon lon_source lon 50
 vgate_p vb_lop vb_lo 0.35
 vgate_n vb_lo vb_lon 0.35
 
-iref 0 ibias 100u
-rref ibias 0 1meg
-cref ibias 0 1p
+iref vss ibias 100u
+rref ibias vss 1meg
+cref ibias vss 1p
 
-* trim2 is the msb
-vtrim2 trim2_source 0 {vdd*floor(code/4)}
-vtrim1 trim1_source 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vtrim0 trim0_source 0 {vdd*(code-2*floor(code/2))}
+* trim2 is the msb, each pin driven to the ip's own vss or vdd
+etrim2 trim2_source vss vdd vss {floor(code/4)}
+etrim1 trim1_source vss vdd vss {floor(code/2)-2*floor(code/4)}
+etrim0 trim0_source vss vdd vss {code-2*floor(code/2)}
 rtrim2 trim2_source trim2 1k
 rtrim1 trim1_source trim1 1k
 rtrim0 trim0_source trim0 1k
 
-xdut rfin lop lon ibias trim2 trim1 trim0 outp outn vb_lo vb_lop vb_lon vdd 0 rx_core
+xdut rfin lop lon ibias trim2 trim1 trim0 outp outn vb_lo vb_lop vb_lon vdd vss rx_core
 
 * baseband stage
-xrload outp outn 0 rppd w=1u l=38.65u
-xcloadp outp 0 cap_cmim w=25.8u l=25.8u
-xcloadn outn 0 cap_cmim w=25.8u l=25.8u
+xrload outp outn vss rppd w=1u l=38.65u
+xcloadp outp vss cap_cmim w=25.8u l=25.8u
+xcloadn outn vss cap_cmim w=25.8u l=25.8u

@@ -3,21 +3,20 @@ coquina-rx tia_loop, differential and common-mode loop gain of the TIA
 .include benches/tia_front.inc
 
 vsupply vdd_source 0 {vdd}
-rsupply vdd_source vdd 1
 
-xfront if_p if_n outp outn vcm ib_tia vdd tia_front
-xamp if_p if_n amp_outp amp_outn cms vcm ib_tia vdd 0 tia_amp
-xnet if_p if_n outp outn cms 0 tia_net
+xfront if_p if_n outp outn vcm ib_tia vdd_source vdd vss tia_front
+xamp if_p if_n amp_outp amp_outn cms vcm ib_tia vdd vss tia_amp
+xnet if_p if_n outp outn cms vss tia_net
 
 * probes between the amplifier and its feedback and sense network
 vprobe_p outp amp_outp dc 0 ac 0
 vprobe_n outn amp_outn dc 0 ac 0
-iprobe_p 0 amp_outp dc 0 ac 0
-iprobe_n 0 amp_outn dc 0 ac 0
+iprobe_p vss amp_outp dc 0 ac 0
+iprobe_n vss amp_outn dc 0 ac 0
 
 * signal current for the transimpedance
-iin_p 0 if_p dc 0 ac 0
-iin_n 0 if_n dc 0 ac 0
+iin_p vss if_p dc 0 ac 0
+iin_n vss if_n dc 0 ac 0
 
 .control
 op
@@ -37,7 +36,7 @@ let source_n_vds = @n.xamp.xmsn.nsg13_lv_pmos[vds]
 let source_n_vdsat = @n.xamp.xmsn.nsg13_lv_pmos[vdss]
 let cmfb_tail_vds = @n.xamp.xmct.nsg13_lv_pmos[vds]
 let cmfb_tail_vdsat = @n.xamp.xmct.nsg13_lv_pmos[vdss]
-let vcm_level = v(vcm)
+let vcm_level = v(vcm) - v(vss)
 print tail_vds tail_vdsat pair_p_vds pair_p_vdsat pair_n_vds pair_n_vdsat > loop_op.txt
 print output_p_vds output_p_vdsat output_n_vds output_n_vdsat >> loop_op.txt
 print source_p_vds source_p_vdsat source_n_vds source_n_vdsat >> loop_op.txt

@@ -4,15 +4,13 @@ coquina-rx tia_start, TIA power-up and release from both outputs at vdd
 
 * supply ramps from 0 in 1 us
 vsupply_powerup powerup_source 0 pwl(0 0 1u {vdd})
-rsupply_powerup powerup_source powerup_vdd 1
-xpowerup_front powerup_if_p powerup_if_n powerup_outp powerup_outn powerup_vcm powerup_ib_tia powerup_vdd tia_front
-xpowerup_tia powerup_if_p powerup_if_n powerup_outp powerup_outn powerup_vcm powerup_ib_tia powerup_vdd 0 tia
+xpowerup_front powerup_if_p powerup_if_n powerup_outp powerup_outn powerup_vcm powerup_ib_tia powerup_source powerup_vdd powerup_vss tia_front
+xpowerup_tia powerup_if_p powerup_if_n powerup_outp powerup_outn powerup_vcm powerup_ib_tia powerup_vdd powerup_vss tia
 
 * supply up, outputs released from vdd at t = 0
 vsupply_latched latched_source 0 {vdd}
-rsupply_latched latched_source latched_vdd 1
-xlatched_front latched_if_p latched_if_n latched_outp latched_outn latched_vcm latched_ib_tia latched_vdd tia_front
-xlatched_tia latched_if_p latched_if_n latched_outp latched_outn latched_vcm latched_ib_tia latched_vdd 0 tia
+xlatched_front latched_if_p latched_if_n latched_outp latched_outn latched_vcm latched_ib_tia latched_source latched_vdd latched_vss tia_front
+xlatched_tia latched_if_p latched_if_n latched_outp latched_outn latched_vcm latched_ib_tia latched_vdd latched_vss tia
 .ic v(latched_outp)={vdd} v(latched_outn)={vdd}
 
 .save v(powerup_outp) v(powerup_outn) v(powerup_vcm) v(latched_outp) v(latched_outn) v(latched_vcm)

@@ -17,7 +17,7 @@ MIN_POINTS = 2000
 MAX_STEP = 0.25 / F_RF
 TIME_TOLERANCE = 1e-13
 
-# gate and terminals of each quad switch, bulks at 0 V
+# gate and terminals of each quad switch, read against vss, which holds the bulks
 SWITCHES = (
     ("gate_p", "rfp", "ifp"),
     ("gate_n", "rfp", "ifn"),

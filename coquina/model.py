@@ -331,6 +331,11 @@ def device_fingers(lines, device):
 
 # decks
 
+def inner(node):
+    """A node of the IP read against its own vss rather than the bench ground."""
+    return f"v({node}) - v(vss)"
+
+
 def sensed_rx(text):
     """rx_core with a zero-volt source in each of the quad's RF pins, so that
     the current into the switches can be read."""
@@ -349,25 +354,25 @@ def rf_deck(header, netlist, rx_file):
         for terminal in TERMINALS:
             node = device.probe(getattr(device, terminal))
             if node:
-                lines.append(f"let {device.name}_{terminal} = v({node})")
+                lines.append(f"let {device.name}_{terminal} = {inner(node)}")
                 op_names.append(f"{device.name}_{terminal}")
     lines.append(f"print {' '.join(op_names)} > model_op.txt")
 
     ac_vectors = {
         "emf": "v(rf_source)",
         "port": "v(rfin)",
-        "tank_p": "v(xdut.lna_outp)",
-        "tank_n": "v(xdut.lna_outn)",
+        "tank_p": inner("xdut.lna_outp"),
+        "tank_n": inner("xdut.lna_outn"),
         "switch_p": "i(v.xdut.vsense_p)",
         "switch_n": "i(v.xdut.vsense_n)",
-        "if_p": "v(xdut.if_p)",
-        "if_n": "v(xdut.if_n)",
+        "if_p": inner("xdut.if_p"),
+        "if_n": inner("xdut.if_n"),
     }
     for device in DEVICES:
-        ac_vectors[f"{device.name}_gate"] = f"v({device.probe(device.gate)})"
+        ac_vectors[f"{device.name}_gate"] = inner(device.probe(device.gate))
         if device.probe(device.source):
-            ac_vectors[f"{device.name}_source"] = f"v({device.probe(device.source)})"
-        ac_vectors[f"{device.name}_output"] = f"v({device.output})"
+            ac_vectors[f"{device.name}_source"] = inner(device.probe(device.source))
+        ac_vectors[f"{device.name}_output"] = inner(device.output)
     ac_names = list(ac_vectors)
     for frequency, name in ((F_RF, "model_rf.dat"), (F_LO, "model_lo.dat")):
         lines.append(f"ac lin 1 {frequency:g} {frequency:g}")
@@ -400,18 +405,18 @@ def cp_deck(header, netlist, rx_file):
     lines = static_bench("* cascade model, quad input capacitance with both lo phases off",
                          header, netlist, rx_file, drive=False)
     lines += [
-        "iprobe_p 0 xdut.gm_outp dc 0 ac 1",
-        "iprobe_n 0 xdut.gm_outn dc 0 ac 0",
+        "iprobe_p vss xdut.gm_outp dc 0 ac 1",
+        "iprobe_n vss xdut.gm_outn dc 0 ac 0",
         "",
     ] + CONTROL + [
         f"alter vgate_p dc={-OFF_GATE:g}",
         f"ac lin 1 {F_LO:g} {F_LO:g}",
-        "let node_p = v(xdut.gm_outp)",
+        f"let node_p = {inner('xdut.gm_outp')}",
         "wrdata model_cp_p.dat node_p",
         "alter iprobe_p acmag=0",
         "alter iprobe_n acmag=1",
         f"ac lin 1 {F_LO:g} {F_LO:g}",
-        "let node_n = v(xdut.gm_outn)",
+        f"let node_n = {inner('xdut.gm_outn')}",
         "wrdata model_cp_n.dat node_n",
         ".endc",
         ".end",

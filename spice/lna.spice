@@ -32,12 +32,24 @@ xm4 lna_outn g4 x2 vss sg13_lv_nmos w=102.5u l=0.13u ng=20 ; half of m2, so A = 
 * cross-coupling
 xcc g1 x2 cap_cmim w=25.5u l=25.5u ; 1 pF, 18 times the gate of m1
 
+* supply decoupling beside each tank pin
+* the bond's 1 nH is 31 ohm at 5 GHz, so the tanks' cascode current closes on chip
+xcdp1 vdd vss cap_cmim w=52u l=52u ; 4 pF
+xcdp2 vdd vss cap_cmim w=52u l=52u
+xcdn1 vdd vss cap_cmim w=52u l=52u
+xcdn2 vdd vss cap_cmim w=52u l=52u
+
 * tank loss and centring
-* the cs cascode loads its tank more than the cg cascode loads its own, so the cg tank gets a
-* resistor that evens the loaded q of the two, which keeps them balanced when the cap corners detune both
-xrlp vdd lna_outp vss rppd w=2u l=6u ; 0.8 kohm
-xcfp lna_outp vss cap_cmim w=20.19u l=20.19u ; 0.61 pF, sets both tanks at 5.0 GHz at code 3 on the extracted core inside rx_core
-xcfn lna_outn vss cap_cmim w=29.78u l=29.78u ; 1.33 pF, each tank centred on its own
+* with the fixed caps across the inductors the cg tank has the lower q, so the cs tank carries the
+* heavier resistor; the pair evens the loaded q of the two, which keeps them balanced when the cap
+* corners detune both, and sets the balance with the on-chip decoupling in place
+xrlp vdd lna_outp vss rppd w=2u l=40u ; 5.2 kohm
+xrln vdd lna_outn vss rppd w=2u l=10u ; 1.3 kohm
+* the fixed caps sit across the inductors, so their circulating current never crosses the supply;
+* to vss, the cs tank's twice larger current leaves one tank's worth in the decoupling, which
+* moves both tanks alike and costs several dB of balance
+xcfp lna_outp vdd cap_cmim w=20.57u l=20.57u ; 0.61 pF, sets both tanks at 5.0 GHz at code 3 on the extracted core inside rx_core
+xcfn lna_outn vdd cap_cmim w=30.60u l=30.60u ; 1.33 pF, each tank centred on its own
 
 * cg trim array, bit k is 2^k units
 xtp0 lna_outp trim0 vss lna_trim_unit

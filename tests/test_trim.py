@@ -155,14 +155,16 @@ def test_deck_steps_through_every_code():
     assert "static_rx.inc" in deck
 
 
-def test_static_trim_pins_take_the_code_msb_first():
-    text = (trim.ROOT / "benches" / "static_rx.inc").read_text()
-    pins = dict(re.findall(r"^vtrim(\d) trim\d_source 0 \{(.*)\}$", text, re.MULTILINE))
+@pytest.mark.parametrize("bench", ["static_rx.inc", "lna_match.sp"])
+def test_static_trim_pins_take_the_code_msb_first(bench):
+    """Each pin's driver is a fraction of the IP's own supply, vdd less vss."""
+    text = (trim.ROOT / "benches" / bench).read_text()
+    pins = dict(re.findall(r"^etrim(\d) trim\1_source vss vdd vss \{(.*)\}$", text, re.MULTILINE))
     assert sorted(pins) == ["0", "1", "2"]
     for code in range(8):
         for bit, expression in pins.items():
-            level = eval(expression, {"floor": math.floor, "vdd": 1.2, "code": code})
-            assert level == pytest.approx(1.2 * (code >> int(bit) & 1))
+            share = eval(expression, {"floor": math.floor, "code": code})
+            assert share == (code >> int(bit) & 1)
 
 
 @pytest.mark.parametrize("script", [
