@@ -4,20 +4,46 @@ ONEOFF := benches/oneoff.toml
 JOBS ?= $(shell nproc)
 CORNER ?= tt
 
-.PHONY: all sim test pytest signoff pending bench layout layout-plot crossings noise-parts twotone sweeps plots clean
+GDS := build/gds/lna.gds
+DRAW := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+
+# every python3 that a recipe or a signoff post starts comes from build/venv, whatever python3 is first outside
+VENV := build/venv
+PYTHON_PACKAGES := numpy pytest
+PLOT_PACKAGES := matplotlib pillow
+OUTSIDE_PATH := $(PATH)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+VENV_READY := $(VENV)/installed
+PLOTS_READY := $(VENV)/installed-plots
+
+.PHONY: all venv sim test pytest signoff pending bench layout layout-plot crossings noise-parts twotone sweeps \
+        plots rc rc-chain clean
 
 all: test
 
-sim:
+venv: $(VENV_READY)
+
+$(VENV_READY):
+	rm -rf $(VENV)
+	@PATH="$(OUTSIDE_PATH)" python3 -m venv $(VENV) || \
+	  { echo "python3 -m venv failed; on Debian, install python3-venv" >&2; exit 1; }
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
+	touch $@
+
+$(PLOTS_READY): $(VENV_READY)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check $(PLOT_PACKAGES)
+	touch $@
+
+sim: $(GDS) $(VENV_READY)
 	signoff sim $(CONFIG) chain --corner tt -j 2 --out build/sim/chain
 
-bench:
+bench: $(GDS) $(VENV_READY)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j 2 --out build/sim/$(BENCH)
 
-pytest:
+pytest: $(VENV_READY)
 	python3 -m pytest -q tests
 
-signoff: layout
+signoff: layout $(VENV_READY)
 	@for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 
 pending:
@@ -26,17 +52,21 @@ pending:
 
 test: pytest layout signoff pending
 
+# layout always redraws, and the simulating targets redraw only a missing or older GDS
 layout:
-	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lna.py
+	$(DRAW) layout/lna.py
+
+$(GDS): layout/lna.py spice/lna.spice
+	$(DRAW) layout/lna.py
 
 layout-plot: layout
-	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
+	$(DRAW) layout/plot.py
 
 CROSSINGS := ss_cold_high ff_hot_low ss_bcs ff_wcs
 CROSSING_BENCHES := lna_ac lna_sp trim tia_loop tia_start chain
 
 # shortest bench of each block at each crossing, once and outside CI; every run's output goes to the log
-crossings:
+crossings: $(GDS) $(VENV_READY)
 	@mkdir -p build/crossings
 	@rm -f build/crossings/crossings.log
 	@for corner in $(CROSSINGS); do \
@@ -49,7 +79,7 @@ crossings:
 	done
 	@cat build/crossings/crossings.log
 
-noise-parts:
+noise-parts: $(GDS) $(VENV_READY)
 	signoff sim $(ONEOFF) lna_noise_parts --corner tt --schematic -j 2 --out build/sim/lna_noise_parts
 
 LONG := benches/long.toml
@@ -61,7 +91,7 @@ COMPRESSION_LEVELS := -55,-45,-36,-32,-30,-28,-26,-24,-20
 MODEL_RUN ?= build/sim/model/spec/model/tt
 
 # long runs at tt outside CI; each writes its log and results to build/long, failures too
-twotone:
+twotone: $(GDS) $(VENV_READY)
 	@mkdir -p build/long
 	@status=0; \
 	signoff sim $(LONG) twotone --corner tt --at dbm=$(TWOTONE_LEVELS) -j 2 --out build/long/twotone \
@@ -70,7 +100,7 @@ twotone:
 	  >> build/long/twotone.txt 2>&1 || status=1; \
 	cat build/long/twotone.txt; exit $$status
 
-sweeps:
+sweeps: $(GDS) $(VENV_READY)
 	@mkdir -p build/long
 	@status=0; rm -f build/long/sweeps.txt; \
 	for run in "lna_codes lna_codes" "band sweep lo=$(BAND_LO)" "if sweep fif=$(IF_FREQUENCIES)" \
@@ -83,13 +113,59 @@ sweeps:
 	done; \
 	cat build/long/sweeps.txt; exit $$status
 
-# needs matplotlib
-plots:
+# reads the long runs and the model's run, and simulates nothing
+plots: $(PLOTS_READY)
 	@mkdir -p build/long
 	@status=0; \
 	python3 -m coquina.plots --long build/long --model $(MODEL_RUN) --out doc/plots \
 	  > build/long/plots.txt 2>&1 || status=1; \
 	cat build/long/plots.txt; exit $$status
+
+RC := build/rc
+RC_CORNERS := tt,ss_hot
+RC_BENCHES := lna_ac lna_noise lna_sp
+empty :=
+space := $(empty) $(empty)
+comma := ,
+
+# the lna cell extracted with wire and via resistance beside its capacitance-only figures, outside CI;
+# old results go first, so that a failed run leaves nothing to compare
+rc: $(GDS) $(VENV_READY)
+	@rm -rf $(RC)/c_lna $(RC)/rc_lna $(RC)/c_rx $(RC)/rc_rx $(RC)/extract $(RC)/extracted $(RC)/rc.txt $(RC)/rc.log
+	@mkdir -p $(RC)
+	@status=0; \
+	{ python3 -m coquina.rc config $(CONFIG) $(RC)/coquina_rx_rc.toml && \
+	  python3 -m coquina.rc config signoff/lna.toml $(RC)/lna_rc.toml && \
+	  signoff validate $(RC)/coquina_rx_rc.toml && signoff validate $(RC)/lna_rc.toml && \
+	  signoff extract $(RC)/lna_rc.toml lna --out $(RC)/extract --to $(RC)/extracted; } >> $(RC)/rc.log 2>&1 || status=1; \
+	signoff sim signoff/lna.toml lna_match --corner $(RC_CORNERS) -j 2 --out $(RC)/c_lna >> $(RC)/rc.log 2>&1 || status=1; \
+	signoff sim $(RC)/lna_rc.toml lna_match --corner $(RC_CORNERS) -j 2 --out $(RC)/rc_lna >> $(RC)/rc.log 2>&1 || status=1; \
+	signoff sim $(CONFIG) $(RC_BENCHES) --corner $(RC_CORNERS) --samples 0 -j 2 --out $(RC)/c_rx \
+	  >> $(RC)/rc.log 2>&1 || status=1; \
+	signoff sim $(RC)/coquina_rx_rc.toml $(RC_BENCHES) --corner $(RC_CORNERS) --samples 0 -j 2 --out $(RC)/rc_rx \
+	  >> $(RC)/rc.log 2>&1 || status=1; \
+	echo "make rc at commit $$(git describe --always --dirty 2>/dev/null || echo unknown)" > $(RC)/rc.txt; \
+	python3 -m coquina.rc compare --corners $(RC_CORNERS) --runs $(RC)/c_lna $(RC)/rc_lna lna_match \
+	  --runs $(RC)/c_rx $(RC)/rc_rx $(subst $(space),$(comma),$(RC_BENCHES)) >> $(RC)/rc.txt 2>&1 || status=1; \
+	echo >> $(RC)/rc.txt; \
+	python3 -m coquina.paths $(RC)/extracted/lna.spice >> $(RC)/rc.txt 2>&1 || status=1; \
+	cat $(RC)/rc.txt; \
+	[ $$status = 0 ] || echo "make rc: a step failed, see $(RC)/rc.log" >&2; \
+	exit $$status
+
+# the chain at tt both ways, about 7 minutes capacitance-only and 18 with resistance
+rc-chain: $(GDS) $(VENV_READY)
+	@rm -rf $(RC)/c_chain $(RC)/rc_chain $(RC)/chain.txt $(RC)/chain.log
+	@mkdir -p $(RC)
+	@status=0; \
+	python3 -m coquina.rc config $(CONFIG) $(RC)/coquina_rx_rc.toml >> $(RC)/chain.log 2>&1 || status=1; \
+	signoff sim $(CONFIG) chain --corner tt -j 2 --out $(RC)/c_chain >> $(RC)/chain.log 2>&1 || status=1; \
+	signoff sim $(RC)/coquina_rx_rc.toml chain --corner tt -j 2 --out $(RC)/rc_chain >> $(RC)/chain.log 2>&1 || status=1; \
+	echo "make rc-chain at commit $$(git describe --always --dirty 2>/dev/null || echo unknown)" > $(RC)/chain.txt; \
+	python3 -m coquina.rc compare --corners tt --runs $(RC)/c_chain $(RC)/rc_chain chain >> $(RC)/chain.txt 2>&1 || status=1; \
+	cat $(RC)/chain.txt; \
+	[ $$status = 0 ] || echo "make rc-chain: a step failed, see $(RC)/chain.log" >&2; \
+	exit $$status
 
 clean:
 	rm -rf build

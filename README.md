@@ -62,8 +62,14 @@ layout/lna.py draws the lna cell from the kit's PCells, 156 by 173 um (27,008 um
     make twotone      # two-tone transient of the receiver at tt, outside CI
     make sweeps       # conversion gain over the band and the IF, compression, S11 and LNA gain at every code, at tt
     make plots        # the datasheet's pictures in doc/plots from the long runs and the model's run at tt
+    make rc           # the LNA core extracted with wire and via resistance beside its capacitance-only figures, outside CI
+    make rc-chain     # the chain at tt with and without that resistance, outside CI
 
 `make bench BENCH=lna_sp CORNER=ss_hot` runs one bench at one corner, and `make bench BENCH=model CORNER=tt` runs the cascade model, which writes build/sim/model/spec/model/tt/model_noise.csv for `make plots`. CI runs `.ci/run`, which installs what it uses and calls `make test`.
+
+Every target that runs Python or signoff first makes build/venv, a virtual environment of the python3 on PATH with numpy and pytest from PyPI (and matplotlib with Pillow for `make plots`), and puts its bin first on PATH, so the benches' posts run in it too. On Debian, `python3 -m venv` needs the package python3-venv, which .ci/run installs where it is missing. Every target that simulates draws build/gds/lna.gds first when it is missing or older than layout/lna.py or spice/lna.spice, so `make sim` and `make test` each work first on a fresh clone.
+
+`make rc` copies signoff/coquina_rx.toml and signoff/lna.toml into build/rc with parasitics = "rc" on the lna cell, runs lna_match, lna_ac without mismatch, lna_noise and lna_sp at tt and ss_hot on both extractions, and writes each figure both ways with their difference to build/rc/rc.txt. Below them it gives the resistance of each RF path of the lna cell from the rc-extracted netlist, from `python3 -m coquina.paths`, between the device terminals that it finds by their nets. Logs go to build/rc/rc.log. It takes about 3 minutes, and `make rc-chain` about 25.
 
 ## Tools
 
