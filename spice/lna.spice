@@ -39,17 +39,16 @@ xcdp2 vdd vss cap_cmim w=52u l=52u
 xcdn1 vdd vss cap_cmim w=52u l=52u
 xcdn2 vdd vss cap_cmim w=52u l=52u
 
-* tank loss and centring
-* with the fixed caps across the inductors the cg tank has the lower q, so the cs tank carries the
-* heavier resistor; the pair evens the loaded q of the two, which keeps them balanced when the cap
-* corners detune both, and sets the balance with the on-chip decoupling in place
-xrlp vdd lna_outp vss rppd w=2u l=40u ; 5.2 kohm
+* tank loss and balance
+* the two resistors set the balance of the tank amplitudes with the bond and the decoupling in place
+xrlp vdd lna_outp vss rppd w=1u l=40u ; 10 kohm
 xrln vdd lna_outn vss rppd w=2u l=10u ; 1.3 kohm
-* the fixed caps sit across the inductors, so their circulating current never crosses the supply;
-* to vss, the cs tank's twice larger current leaves one tank's worth in the decoupling, which
-* moves both tanks alike and costs several dB of balance
-xcfp lna_outp vdd cap_cmim w=20.57u l=20.57u ; 0.61 pF, sets both tanks at 5.0 GHz at code 3 on the extracted core inside rx_core
-xcfn lna_outn vdd cap_cmim w=30.60u l=30.60u ; 1.33 pF, each tank centred on its own
+
+* the fixed caps sit across the inductors, so that their circulating current stays off the supply.
+* returned to vss, the cs tank's current, twice the cg tank's and opposite, leaves one tank's worth
+* in the decoupling, and that costs several dB of balance.
+xcfp lna_outp vdd cap_cmim w=19.45u l=19.45u ; 0.57 pF, sets both tanks at 5.0 GHz at code 3 on the extracted core inside rx_core
+xcfn lna_outn vdd cap_cmim w=29.1u l=29.1u ; 1.27 pF, each tank centred on its own
 
 * cg trim array, bit k is 2^k units
 xtp0 lna_outp trim0 vss lna_trim_unit
