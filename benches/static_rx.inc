@@ -2,6 +2,11 @@
 
 .param code=3
 
+* a 1e12 ohm shunt at every node lets the operating point converge at every mismatch sample.
+* with the bond in place, source stepping failed on 3 of the 80 lna_ac samples without it, and the
+* figures of the samples that converged either way moved by less than 0.03%
+.options rshunt=1e12
+
 * supply through the bond
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd_bond 0.3

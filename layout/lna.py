@@ -24,7 +24,7 @@ TECH = os.path.join(os.environ["PDK_ROOT"],
 RULE = {key: float(value) for key, value in json.load(open(TECH))["techParams"].items()
         if isinstance(value, (int, float))}
 
-# cut side, space in an array, space in a line, enclosure by the layer below and the metal above
+# cut side, space in an array and in a line, enclosure below and above
 CUTS = {
     "Cont": (RULE["Cnt_a"], RULE["Cnt_b"], RULE["Cnt_b"], RULE["Cnt_d"], RULE["M1_c1"]),
     "Via1": (RULE["V1_a"], RULE["V1_b1"], RULE["V1_b"], RULE["V1_c1"], RULE["Vn_c1"]),
@@ -206,7 +206,7 @@ def rppd(name, circuit=CORE, turn=db.DTrans.R0):
     return variant, outline(variant, db.DTrans(turn, 0, 0))
 
 
-# placed by the corner of its outline, pads in order along the body
+# placed by its outline's corner
 def resistor(cell, name, x, y, turn=db.DTrans.R0, circuit=CORE):
     variant, body = rppd(name, circuit, turn)
     where = db.DTrans(turn, x - body.left, y - body.bottom)
@@ -217,14 +217,10 @@ def resistor(cell, name, x, y, turn=db.DTrans.R0, circuit=CORE):
     return sorted(pads, key=along), outline(variant, where)
 
 
-# matched transistor with a dummy finger at each end
-# strips alternate drain and source from the left; each end strip takes its neighbour's net and the
-# dummy's gate is tied to it, so the dummy is off and shorted
-# every strip carries metal2; drains add metal3 and leave upwards across the top gate row, and
-# sources leave downwards, on metal3 from the strip's foot or straight on metal2
-# each gate row is a poly bar contacted along its length under metal1 and metal2 bars that run out
-# to wide risers at both ends; no gate metal above metal2 crosses the drains, and the drain and
-# source bars keep well away from the gate rows, because that coupling costs noise figure
+# matched transistor, a dummy finger at each end
+# the end strips take their neighbours' nets and the dummies' gates tie to them, so the dummies are
+# shorted; drains leave upwards and sources downwards, no gate metal above metal2 crosses a drain,
+# and the bars keep two microns from the gate rows, because that coupling costs noise figure
 
 STRIP = RULE["V1_a"] + 2 * RULE["V1_c"]
 STRAP = RULE["Mn_a"]
@@ -258,19 +254,19 @@ def transistor(cell, name, x, y, plain_sources=False):
     source_reach = rows["bottom"][0] - PLANE_GAP
 
     # strips
-    for x, net in zip(centres, role):
-        draw(cell, "Metal1", box(x - STRIP / 2, active.bottom, x + STRIP / 2, active.top))
-        column_cuts(cell, "Via1", x, active.bottom, active.top)
-        draw(cell, "Metal2", box(x - STRAP / 2, active.bottom, x + STRAP / 2, active.top))
+    for centre, net in zip(centres, role):
+        draw(cell, "Metal1", box(centre - STRIP / 2, active.bottom, centre + STRIP / 2, active.top))
+        column_cuts(cell, "Via1", centre, active.bottom, active.top)
+        draw(cell, "Metal2", box(centre - STRAP / 2, active.bottom, centre + STRAP / 2, active.top))
         if net == "D":
-            column_cuts(cell, "Via2", x, active.bottom, active.top)
-            draw(cell, "Metal3", box(x - DRAIN / 2, active.bottom, x + DRAIN / 2, active.top))
-            draw(cell, "Metal3", box(x - STRAP / 2, active.top, x + STRAP / 2, drain_reach))
+            column_cuts(cell, "Via2", centre, active.bottom, active.top)
+            draw(cell, "Metal3", box(centre - DRAIN / 2, active.bottom, centre + DRAIN / 2, active.top))
+            draw(cell, "Metal3", box(centre - STRAP / 2, active.top, centre + STRAP / 2, drain_reach))
         elif plain_sources:
-            draw(cell, "Metal2", box(x - STRAP / 2, source_reach, x + STRAP / 2, active.bottom))
+            draw(cell, "Metal2", box(centre - STRAP / 2, source_reach, centre + STRAP / 2, active.bottom))
         else:
-            column_cuts(cell, "Via2", x, active.bottom, active.bottom + FOOT)
-            draw(cell, "Metal3", box(x - STRAP / 2, source_reach, x + STRAP / 2, active.bottom + FOOT))
+            column_cuts(cell, "Via2", centre, active.bottom, active.bottom + FOOT)
+            draw(cell, "Metal3", box(centre - STRAP / 2, source_reach, centre + STRAP / 2, active.bottom + FOOT))
 
     # gate rows
     frame = []
@@ -280,16 +276,16 @@ def transistor(cell, name, x, y, plain_sources=False):
         outward = 1 if side == "top" else -1
         poly_edge = edge + outward * (RULE["Gat_d"] + 0.05)
         draw(cell, "GatPoly", box(bar.left, poly_edge, bar.right, high if side == "top" else low))
-        cuts(cell, "Cont", box(bar.left, low, bar.right, high).enlarged(-RULE["Cnt_d"], -RULE["Cnt_d"]), RULE["Cnt_b"])
+        contacts = box(bar.left, low, bar.right, high).enlarged(-RULE["Cnt_d"], -RULE["Cnt_d"])
+        cuts(cell, "Cont", contacts, RULE["Cnt_b"])
         draw(cell, "Metal1", box(bar.left, low, bar.right, high))
         if side == "bottom" and plain_sources:
-            # the sources cross this row on metal2, so it rises through pads between them to metal3
-            # and metal4, which also take a feed along the row
-            for x, net in zip(centres, role):
-                if net == "D" and bar.left + DRAIN / 2 <= x <= bar.right - DRAIN / 2:
-                    draw(cell, "Metal2", box(x - DRAIN / 2, low, x + DRAIN / 2, high))
+            # sources cross this row on metal2, so it rises through pads between them
+            for centre, net in zip(centres, role):
+                if net == "D" and bar.left + DRAIN / 2 <= centre <= bar.right - DRAIN / 2:
+                    draw(cell, "Metal2", box(centre - DRAIN / 2, low, centre + DRAIN / 2, high))
                     for cut in ("Via1", "Via2"):
-                        column_cuts(cell, cut, x, low, high)
+                        column_cuts(cell, cut, centre, low, high)
             draw(cell, "Metal3", box(left, low, right, high))
             strip = box(left + RISER, low, right - RISER, high)
             field(cell, "Via3", strip)
@@ -298,7 +294,7 @@ def transistor(cell, name, x, y, plain_sources=False):
             field(cell, "Via1", box(bar.left, low, bar.right, high))
             draw(cell, "Metal2", box(left, low, right, high))
 
-        # dummies: poly head contacted on the row's line nearest the active, metal1 to the end strip
+        # dummy heads tied to the end strips
         contact_low = low + RULE["M1_c1"] if side == "top" else high - RULE["M1_c1"] - RULE["Cnt_a"]
         tie_low, tie_high = contact_low - RULE["M1_c1"], contact_low + RULE["Cnt_a"] + RULE["M1_c1"]
         for poly, strip_x in ((polys[0], centres[0]), (polys[-1], centres[-1])):
@@ -311,8 +307,8 @@ def transistor(cell, name, x, y, plain_sources=False):
             draw(cell, "Metal1", box(strip_x - STRIP / 2, edge, strip_x + STRIP / 2,
                                      tie_high if side == "top" else tie_low))
 
-    # risers, and a tap at each end of the active close enough that their substrate regions merge,
-    # which is what holds the body in the extraction
+    # risers, and taps close enough to the active that their substrate regions merge, which is what
+    # holds the body in the extraction
     low, high = rows["bottom"][0], rows["top"][1]
     risers = [stack(cell, box(x1, low, x1 + RISER, high), "Metal2", "Metal4") for x1 in (left, right - RISER)]
     taps = [tap(cell, x1, low + 0.15, x1 + TAP, high - 0.15)
@@ -320,13 +316,13 @@ def transistor(cell, name, x, y, plain_sources=False):
 
     return {"active": active, "rows": rows, "left": left, "right": right, "risers": risers, "taps": taps,
             "frame": risers + frame, "outline": box(left, low, right, high),
-            "sources": [x for x, net in zip(centres, role) if net == "S"],
-            "drains": [x for x, net in zip(centres, role) if net == "D"],
+            "sources": [centre for centre, net in zip(centres, role) if net == "S"],
+            "drains": [centre for centre, net in zip(centres, role) if net == "D"],
             "strips": box(centres[0] - DRAIN / 2, low, centres[-1] + DRAIN / 2, high),
             "source_reach": source_reach, "drain_reach": drain_reach}
 
 
-# mim capacitors: top plate on topmetal1, bottom plate on metal5
+# mim capacitors
 
 def mim(cell, side, x, y, corner="bl"):
     variant = pcell("cmim", w=side, l=side)
@@ -338,7 +334,7 @@ def mim(cell, side, x, y, corner="bl"):
     return {"bottom": shapes(variant, "Metal5", where)[0], "top": shapes(variant, "TopMetal1", where)[0]}
 
 
-# clearance of a strap's topmetal1 from the plate edge, so that it keeps off the top plate and the mim
+# strap clearance from the plate edge
 def strap_clear():
     variant = pcell("cmim", w=10.0, l=10.0)
     inset = shapes(variant, "TopMetal1")[0].left - shapes(variant, "MIM")[0].left
@@ -350,8 +346,7 @@ def strap_depth(rows, cut="TopVia1"):
     return strap_clear() + rows * via + (rows - 1) * space + 2 * enclosure
 
 
-# bottom plate strapped along a whole edge: metal5 band, topvia1 field, topmetal1 band, and with
-# topmetal2, topvia2 rows and a topmetal2 band
+# bottom plate strapped along one edge
 def bottom_strap(cell, cap, side, rows, topmetal2=False):
     plate = cap["bottom"]
     clear, depth = strap_clear(), strap_depth(rows, "TopVia2" if topmetal2 else "TopVia1")
@@ -370,7 +365,7 @@ def bottom_strap(cell, cap, side, rows, topmetal2=False):
     return strap
 
 
-# topmetal2 wider than the slit rule allows is drawn as stripes between closed slots
+# topmetal2 over 30 um wide needs slits, so it is drawn as stripes between closed slots
 SLOT_PITCH = 26.0
 SLOT_END = 3.0
 
@@ -395,10 +390,7 @@ def plane(cell, area, plates):
     return stripes
 
 
-# trim unit: switch and hold-down resistor side by side under the mim
-# the gate climbs on metal3 at the unit's left edge to the metal4 bit lines that cross the row, the
-# sources drop on metal1 into the row's tap strip, and the drain rises on a wide landing into the
-# bottom plate
+# trim unit: switch and hold-down resistor under the mim
 
 BIT_PITCH = 0.8
 BIT_WIDTH = 0.4
@@ -465,8 +457,8 @@ def build_unit():
 UNIT_CELL = build_unit()
 
 
-# decoupling block: four mims on one metal5 sheet (vss) with their top plates joined on topmetal1
-# (vdd), which leaves topmetal2 over the block to the tank spines
+# decoupling block
+# vdd joins the top plates on topmetal1, which leaves topmetal2 over the block to the tank spines
 
 DECAPS = every("cap_cmim", "vdd", "vss")
 decap_side = size(DECAPS[0])
@@ -477,16 +469,14 @@ decaps = [mim(top, decap_side, -HALF if k < 2 else MIM_GAP / 2 - RULE["Mim_c"],
               -2 * HALF if k % 2 else -(decap_side + 2 * RULE["Mim_c"])) for k in range(len(DECAPS))]
 plates = [cap["top"] for cap in decaps]
 draw(top, "TopMetal1", box(-MIM_GAP, min(p.bottom for p in plates), MIM_GAP, max(p.top for p in plates)))
-draw(top, "TopMetal1", box(min(p.left for p in plates), -HALF - MIM_GAP, max(p.right for p in plates), -HALF + MIM_GAP))
+draw(top, "TopMetal1", box(min(p.left for p in plates), -HALF - MIM_GAP,
+                           max(p.right for p in plates), -HALF + MIM_GAP))
 block_bottom = -2 * HALF
 lower_plate = plates[1]
 
 
-# tank columns, the cs one to the right and the cg one mirrored to the left
-# the fixed cap sits at the tank pin with its bottom plate strapped into the decoupling block, the
-# trim rows hang below it, and the lane towards the block holds each row's vss stack, the bit buses
-# and the load resistor, whose vdd end lands on the fixed cap's bottom plate
-# offsets are outward from the block's edge
+# tank columns, the cg one mirrored to the left
+# offsets run outward from the block's edge
 
 TANKS = {"lna_outp": -1, "lna_outn": 1}
 TRIM_ROWS = [[2, 1, 2, 0], [2, 1, 2, None]]
@@ -541,7 +531,8 @@ def tank_column(tank, sign):
         stack(top, box(at(STACK[0]), y - TAP - 0.35, at(STACK[1]), y + 0.25), "Metal2", "Metal5")
         draw(top, "Metal5", box(at(-1.0), y - TAP - 0.35, at(STACK[1]), y + 0.25))
         for k, bit_y in enumerate(unit["bits"]):
-            draw(top, "Metal4", box(at(BUSES[k] - 0.2), y + bit_y - BIT_WIDTH / 2, at(outer), y + bit_y + BIT_WIDTH / 2))
+            draw(top, "Metal4", box(at(BUSES[k] - 0.2), y + bit_y - BIT_WIDTH / 2,
+                                    at(outer), y + bit_y + BIT_WIDTH / 2))
             spot(top, "Via3", at(BUSES[k]), y + bit_y)
     bottom = row_y[-1] - TAP
     draw(top, "Metal5", box(at(STACK[0]), bottom - 0.35, at(STACK[1]), row_y[0] + 0.25))
@@ -549,7 +540,7 @@ def tank_column(tank, sign):
         draw(top, "Metal3", box(at(BUSES[k] - 0.2), row_y[-1] + unit["bits"][k] - 0.3,
                                 at(BUSES[k] + 0.2), row_y[0] + unit["bits"][k] + 0.3))
 
-    # load resistor down the lane; its tank landing keeps clear of the rows' vss stacks
+    # load resistor down the lane
     body = rppd(LOADS[tank])[1]
     x = at(LOAD) if sign > 0 else at(LOAD) - body.width()
     pads, body = resistor(top, LOADS[tank], x, cap["bottom"].bottom - 1.2 - body.height())
@@ -565,7 +556,7 @@ def tank_column(tank, sign):
     stack(top, landing, "Metal1", "TopMetal2")
     bottom = min(bottom, landing.bottom)
 
-    # tank sheet over the fixed cap, the lane and the rows
+    # tank sheet
     width = max(outer, FIXED_CAP + cap["bottom"].width())
     sheet = box(at(FIXED_CAP), bottom, at(width), 0)
     columns[tank] = {"strap": strap, "sheet": sheet, "stripes": plane(top, sheet, tops), "rows": row_y,
@@ -576,9 +567,7 @@ for tank, sign in TANKS.items():
     tank_column(tank, sign)
 
 
-# bottom section: the cg cascode gate cap over the cross-coupling cap at the left edge, the device
-# band, the vss column, the input cap over the rfin pin, and the cs cascode gate cap under the cs
-# column
+# bottom section
 
 LOWER = ["xm1", "xmb", "xm2"]
 UPPER = {"xm3": "xm1", "xm4": "xm2"}
@@ -601,7 +590,7 @@ def plate(name):
     return size(name) + 2 * RULE["Mim_c"]
 
 
-# gate feed: topmetal1 over the device, topvia1 and via4 into a metal5 frame over the risers
+# gate feed from topmetal1
 def feed(device):
     area, margin = device["outline"], RULE["TV1_d"] + 0.08
     for part in device["frame"]:
@@ -628,12 +617,12 @@ for upper, lower in UPPER.items():
     middle = origin[lower] + sum(footprint(lower)) / 2
     origin[upper] = middle - sum(footprint(upper)) / 2
 
-# input cap, whose rfin strap sets the floor
+# input cap, its strap sets the floor
 cin = mim(top, size(cin_name), column_left + VSS_COLUMN + 2.0, block_bottom - WIDE_SPACE, "tl")
 rfin_strap = bottom_strap(top, cin, "bottom", 2, topmetal2=True)
 floor = rfin_strap.bottom
 
-# the band's height follows from the cross-coupling cap resting on the floor
+# device band over the cross-coupling cap
 rise = max(mos(name)[0] for name in LOWER) + 2 * (ROW_GAP + ROW) + BAR_GAP + PLANE_GAP + BAR
 route_top = floor + 0.3 + plate(cc_name)
 y_low = route_top + PLANE_GAP + ROW + ROW_GAP - rise
@@ -648,12 +637,12 @@ for upper, lower in UPPER.items():
     bars[lower] = stack(top, box(min(xs) - DRAIN / 2, band[lower]["drain_reach"],
                                  max(xs) + DRAIN / 2, band[upper]["source_reach"]), "Metal2", "Metal3")
 
-# mirror diode: drains up into a bar that the right riser joins
+# mirror diode
 ib_bar = stack(top, box(mb["drains"][0] - DRAIN / 2, mb["drain_reach"], mb["right"], mb["drain_reach"] + BAR),
                "Metal2", "Metal3")
 draw(top, "Metal3", box(mb["right"] - RISER, mb["rows"]["top"][1] - 0.5, mb["right"], ib_bar.top))
 
-# x2 on metal5 from its bar to the cross-coupling cap's bottom plate
+# x2 to the cross-coupling cap
 x2_bar = bars["xm2"]
 route = draw(top, "Metal5", box(x_left + plate(cc_name) - 1.0, x2_bar.bottom, x2_bar.right, route_top))
 draw(top, "Metal4", route & x2_bar)
@@ -662,8 +651,8 @@ field(top, "Via4", route & x2_bar)
 cc = mim(top, size(cc_name), x_left, route_top, "tl")
 cg3 = mim(top, size(cg3_name), x_left, route_top + WIDE_SPACE, "bl")
 
-# gate feeds: cc, cin and cg3 beside their devices on topmetal1; cg4 on topmetal2 up past the cs
-# landing, along the foot of the block and down onto cg4, which keeps it off the input cap
+# gate feeds
+# cg4's goes round the input cap on topmetal2, since crossing it would load the cs gate
 for device, cap in ((m1, cc), (m2, cin), (m3, cg3)):
     area = feed(device)
     low, high = max(area.bottom, cap["top"].bottom + 0.5), min(area.top, cap["top"].top - 0.5)
@@ -680,7 +669,7 @@ for part in (box(patch.left, patch.bottom, riser.right, patch.top), riser,
 field(top, "TopVia2", patch)
 field(top, "TopVia2", over_cg4 & cg4["top"])
 
-# tank landings over the cascode drains, and the spines up to the sheets, the cs one twice as wide
+# tank landings and spines
 landings = {}
 for name, tank in (("xm3", "lna_outp"), ("xm4", "lna_outn")):
     device = band[name]
@@ -689,15 +678,15 @@ for name, tank in (("xm3", "lna_outp"), ("xm4", "lna_outn")):
     landings[tank] = stack(top, box(device["left"] + 0.5, bar.top - SPINE_LANDING, device["right"] - 0.5, bar.top),
                            "Metal3", "TopMetal2")
 sheet, middle = columns["lna_outp"]["sheet"], landings["lna_outp"].center().x
-draw(top, "TopMetal2", box(middle - SPINE / 2, landings["lna_outp"].bottom, middle + SPINE / 2, sheet.bottom + 3.0))
+draw(top, "TopMetal2", box(middle - SPINE / 2, landings["lna_outp"].bottom,
+                           middle + SPINE / 2, sheet.bottom + 3.0))
 draw(top, "TopMetal2", box(sheet.right - 3.0, sheet.bottom, middle + SPINE / 2, sheet.bottom + 3.0))
 sheet, middle, width = columns["lna_outn"]["sheet"], landings["lna_outn"].center().x, SPINE * RATIO
 turn = block_bottom + 24.0
 draw(top, "TopMetal2", box(middle - width / 2, landings["lna_outn"].bottom, middle + width / 2, turn))
 draw(top, "TopMetal2", box(middle - width / 2, turn - width, sheet.left + 1.0, turn))
 
-# source planes, rfin under m1 and vss under the mirror and m2, the vss plane out to the vss column,
-# which runs from the floor, where vss is pinned, up into the block
+# source planes and the vss column
 reach = min(band[name]["source_reach"] for name in LOWER)
 rfin_plane = stack(top, box(m1["strips"].left, reach - PLANE, m1["strips"].right, reach), "Metal2", "Metal5")
 vss_plane = stack(top, box(mb["strips"].left, reach - PLANE, m2["strips"].right, reach), "Metal2", "Metal5")
@@ -709,8 +698,7 @@ field(top, "TopVia1", upper_column)
 for metal in ("Metal2", "Metal4", "Metal5"):
     draw(top, metal, box(vss_plane.right - 0.5, vss_plane.bottom, column.left + 0.5, vss_plane.top))
 
-# taps: the mirror's and m2's down to a strip under the vss plane, the others up to a metal1 rail
-# over the cascodes' top gate rows, both tied into the vss plane or column
+# tap ties and the cascode rail
 metal = tap(top, mb["taps"][0].left - 0.23, reach - PLANE, m2["taps"][1].right + 0.23, reach - PLANE + TAP)
 field(top, "Via1", box(vss_plane.left, metal.bottom, vss_plane.right, metal.top))
 for name in ("xmb", "xm2"):
@@ -723,12 +711,12 @@ for name in ("xm1", "xm3", "xm4"):
         draw(top, "Metal1", box(side_tap.left, side_tap.top - 0.2, side_tap.right, rail.top))
 field(top, "Via1", box(column.left, rail.bottom, column.left + 3.0, rail.top))
 
-# rfin down under m1's left end to the floor and along it to the input cap's strap
-rfin_stack = stack(top, box(m1["strips"].left, floor, m1["strips"].left + 4.5, rfin_plane.bottom), "Metal2", "TopMetal2")
+# rfin to the input cap's strap
+rfin_stack = stack(top, box(m1["strips"].left, floor, m1["strips"].left + 4.5, rfin_plane.bottom),
+                   "Metal2", "TopMetal2")
 draw(top, "TopMetal2", box(rfin_stack.left, floor, rfin_strap.left + 1.0, rfin_strap.top))
 
-# bias: metal3 drops from the risers of m1, the mirror and m2 between the planes to the gate
-# resistors, which lie between taps
+# gate bias resistors between taps
 drops = {"g1": m1["risers"][1], "ib_lna": mb["risers"][0], "g2": m2["risers"][1]}
 rg1_name, rg2_name = one("rppd", "ib_lna", "g1"), one("rppd", "ib_lna", "g2")
 rg2_body = rppd(rg2_name, turn=db.DTrans.R90)[1]
@@ -745,15 +733,17 @@ for net, pad in (("g1", rg1_pads[0]), ("g2", rg2_pads[-1]), ("ib_lna", rg1_pads[
     x = drops[net].center().x
     draw(top, "Metal2", box(min(pad.left, x - DROP / 2), pad.bottom, max(pad.right, x + DROP / 2), pad.top))
     stack(top, box(x - DROP / 2, pad.bottom, x + DROP / 2, pad.top), "Metal2", "Metal3")
-ib_line = box(min(drops["ib_lna"].center().x, rg2_pads[0].left), rg2_pads[0].bottom, rg2_pads[0].right, rg2_pads[0].top)
+ib_line = box(min(drops["ib_lna"].center().x, rg2_pads[0].left), rg2_pads[0].bottom,
+              rg2_pads[0].right, rg2_pads[0].top)
 for y in (rg1_body.bottom - 0.35 - TAP, rg2_body.bottom - 0.35 - TAP):
     metal = tap(top, rg1_body.left - 0.5, y, column.left + 3.0, y + TAP)
     field(top, "Via1", box(column.left, metal.bottom, metal.right, metal.top))
 
-# cascode gate filters above the band between taps, vdd from the lower decoupling plate
+# cascode gate filters
 for name, device in (("xm3", m3), ("xm4", m4)):
     filter_name = one("rppd", "vdd", CORE[name][0][1])
-    pads, body = resistor(top, filter_name, max(device["right"] + 2.5, -HALF + 3.0), landings["lna_outp"].top + 1.0)
+    pads, body = resistor(top, filter_name, max(device["right"] + 2.5, -HALF + 3.0),
+                          landings["lna_outp"].top + 1.0)
     gate_pad, vdd_pad = pads[0], pads[-1]
     island = box(vdd_pad.center().x - 1.25, block_bottom - WIDE_SPACE - 2.6, vdd_pad.center().x + 1.25,
                  block_bottom - WIDE_SPACE)
@@ -766,9 +756,10 @@ for name, device in (("xm3", m3), ("xm4", m4)):
         metal = tap(top, x1, body.bottom, x1 + TAP, body.top)
         draw(top, "Metal1", box(metal.left, rail.bottom, metal.right, metal.top))
     draw(top, "Metal3", box(gate_pad.left, device["rows"]["top"][1] - 0.5, gate_pad.right, gate_pad.top))
-    draw(top, "Metal3", box(device["right"] - RISER, device["rows"]["top"][1] - 0.5, gate_pad.right, device["rows"]["top"][1]))
+    draw(top, "Metal3", box(device["right"] - RISER, device["rows"]["top"][1] - 0.5,
+                            gate_pad.right, device["rows"]["top"][1]))
 
-# cascode gate caps' bottom plates into the block: cg3 round the foot of the cg column, cg4 straight up
+# cascode gate caps into the block
 foot = box(cg3["bottom"].right - 4.0, cg3["bottom"].top - 1.0, cg3["bottom"].right, block_bottom + 8.0)
 draw(top, "Metal5", foot)
 draw(top, "Metal5", box(foot.left, foot.top - 4.0, -HALF + 1.0, foot.top))
