@@ -3,15 +3,17 @@ Datasheet
 
 coquina-rx is the I-channel receive front end of a 5 GHz WLAN radio, delivered as analog IP on IHP SG13G2 at 1.2 V. It takes a single-ended 50 ohm antenna signal from 4.9 to 5.1 GHz and delivers a differential baseband voltage. A noise-cancelling balun LNA amplifies the signal onto two tuned tanks, a differential gm stage turns the tank voltage into current, a double-balanced passive quad driven by an AC-coupled LO commutates that current to baseband, and a two-stage Miller transimpedance amplifier turns it back into a voltage. A plain current mirror from one reference current at ibias biases every block. Every device is an sg13_lv transistor, an rppd resistor or a cap_cmim capacitor, except the three LNA inductors, which are lumped models with a Q of 10 at 5 GHz, because the kit has none. They are placed outside the drawn core.
 
-The LNA is a common-gate/common-source balun. The common-gate device sets the 50 ohm match and drives one tank, and the common-source device drives the other in antiphase. The channel noise of the common-gate device reaches both tanks in phase and cancels at the differential output. A capacitor from the common-source device's drain to the common-gate device's gate boosts the common-gate transconductance by 1 + A, where A is the gain from the input to that drain, so the match is met with less current in the common-gate device. The current saved goes to the common-source device, whose tank has half the impedance of the other (half the inductance, twice the capacitance and twice the trim array), which keeps the two outputs balanced and lowers its own noise contribution. On the schematic at tt, the common-gate device contributes 0.35% of the LNA output noise and the common-source device 24.1% (``make noise-parts``).
+The LNA is a common-gate/common-source balun. The common-gate device sets the 50 ohm match and drives one tank, and the common-source device drives the other in antiphase. The channel noise of the common-gate device reaches both tanks in phase and cancels at the differential output. A capacitor from the common-source device's drain to the common-gate device's gate boosts the common-gate transconductance by 1 + A, where A is the gain from the input to that drain, so the match is met with less current in the common-gate device. The current saved goes to the common-source device, whose tank has half the impedance of the other (half the inductance, twice the capacitance and twice the trim array), which keeps the two outputs balanced and lowers its own noise contribution. On the schematic at tt, the common-gate device contributes 0.68% of the LNA output noise and the common-source device 24.2% (``make noise-parts`` on a copy of the tree at commit 622d19c).
 
-Each tank carries a 3-bit switched cap_cmim array built from one unit cell, seven units on the common-gate tank and fourteen on the common-source tank. One code on trim2 to trim0 sets both arrays, and capacitance rises with the code. The conversion gain is specified at the default code 3, so an untrimmed part meets it. The trim search measures the LNA gain at 4.9, 5.0 and 5.1 GHz for every code and keeps the flattest. On the extracted core it picked code 3 at tt, code 1 at ss_hot and ss_cold and code 6 at ff_cold, which leaves one spare code at each end of the range.
+The tanks' fixed capacitors sit across their inductors, from each tank to vdd, so that the circulating current of the tanks stays off the supply, and 16 pF of cap_cmim between vdd and vss beside the tank pins carries what returns through it. A 10 kohm rppd across the common-gate tank and a 1.3 kohm rppd across the common-source tank even the two tanks' loaded Q and set the balance of their amplitudes with the supply bond of the table below in place. Every figure assumes that bond, 1 nH and 0.3 ohm in vdd and 0.1 nH in vss, and a bond with less inductance or more decoupling off the chip only helps.
+
+Each tank carries a 3-bit switched cap_cmim array built from one unit cell, seven units on the common-gate tank and fourteen on the common-source tank. One code on trim2 to trim0 sets both arrays, and capacitance rises with the code. The conversion gain is specified at the default code 3, so an untrimmed part meets it. The trim search measures the LNA gain at 4.9, 5.0 and 5.1 GHz for every code and keeps the flattest. On the extracted core, after the tank caps were enlarged, it picks code 3 at tt, code 1 at ss_hot and ss_cold and code 6 at ff_cold, which leaves one spare code at each end of the range at every sign-off corner. At the ss_bcs crossing it picks code 7, with no spare code above.
 
 The gm stage is a differential common-source pair, AC-coupled from the tanks and to the quad, at 2.1 mA a side. The quad's four NMOS switches take the LO through coupling capacitors, and their gate bias comes from a diode-connected replica of a switch, so that both switches of a pair are off near each LO crossing. The transimpedance amplifier has a PMOS input pair, 880 ohm and 8.6 pF of feedback on each side for a pole near 20 MHz, a 2 pF shunt capacitor at each input that absorbs the current at the LO rate, and resistive common-mode feedback that holds its inputs, its outputs and the quad's terminals at vcm.
 
-The LNA core is drawn by layout/lna.py from the kit's PCells, 156 by 173 um (27,008 um2). In the sign-off run it showed no DRC violation (the density and antenna rules are not run) and matched its schematic in LVS. Every testbench that holds the LNA simulates the netlist extracted from this layout. The other blocks are simulated as their schematics with estimated wire loads.
+The LNA core is drawn by layout/lna.py from the kit's PCells, 178.8 by 165.9 um (29,668 um2). In the sign-off run it showed no DRC violation (the density and antenna rules are not run) and matched its schematic in LVS. Its via fields are sized to their wires, and extracted with wire and via resistance (``make rc``, outside sign-off) its LNA gain stays within 0.5 dB of the capacitance-only figure at tt and ss_hot (design notes, section Real supply and the redrawn core). Every testbench that holds the LNA simulates the netlist extracted from this layout. The other blocks are simulated as their schematics with estimated wire loads.
 
-Figures quoted in this text outside the tables were printed by the testbenches of ``make test`` on a clean clone at commit 28ae012, whose circuits are those of this release, unless another run is named.
+Figures quoted in this text outside the tables were printed by the testbenches of ``make test`` on a clean clone at commit 9091250, unless another run is named. After that run the fixed tank caps were enlarged by 0.3% on a side, so that ff_cold picks code 6, and the LNA testbenches, the trim search and the LNA core's own configuration were run again on that tree (design notes, section Real supply and the redrawn core).
 
 Pins
 ----
@@ -44,16 +46,16 @@ The table gives the pins of the cell rx. The cell rx_core inside it also brings 
      - through 1 kohm, code 3 (011) unless the trim search sets another
    * - outp, outn
      - output
-     - DC at vcm, 0.272 to 0.288 V over the four corners
+     - DC at vcm, 0.272 to 0.289 V over the four corners
      - 10 kohm rppd across the pair and 1 pF cap_cmim from each pin to vss
    * - vdd
      - supply
      - 1.08 to 1.32 V
-     - the corner's vdd through 1 ohm
+     - the corner's vdd through 0.3 ohm and 1 nH
    * - vss
      - supply
      - 0 V
-     - testbench ground
+     - testbench ground through 0.1 nH
 
 Operating conditions
 --------------------
@@ -78,6 +80,8 @@ Operating conditions
      - 0 to 7, default 3
    * - Output load
      - 10 kohm rppd across outp and outn, 1 pF cap_cmim from each to vss
+   * - Supply bond
+     - 1 nH and 0.3 ohm in vdd, 0.1 nH in vss, for example one bond wire on vdd and several in parallel or a down-bond on vss
 
 Every row is judged at the four corners below unless it names fewer. The corner of the resistors, capacitors and HBTs follows the process.
 
@@ -110,14 +114,14 @@ Every row is judged at the four corners below unless it names fewer. The corner 
      - -40 C
      - bcs
 
-The whole receiver draws 14.72 mA at tt, 12.84 mA at ss_hot, 12.28 mA at ss_cold and 16.84 mA at ff_cold (chain).
+The whole receiver draws 14.83 mA at tt, 12.93 mA at ss_hot, 12.37 mA at ss_cold and 16.96 mA at ff_cold (chain).
 
-The shortest testbench of each block was also run once, outside sign-off, at four crossings of the ranges (``make crossings``): ss_cold_high (ss and wcs passives at 1.32 V and -40 C), ff_hot_low (ff and bcs passives at 1.08 V and 85 C), ss_bcs (ss and bcs passives at 1.08 V and 85 C) and ff_wcs (ff and wcs passives at 1.32 V and -40 C). Every row that these testbenches measure was met there, the balun rows without mismatch. The stretch gain of 30 dB, which is set at tt alone, read 29.63 dB at ss_bcs. vcm read 0.237 V at ss_bcs and 0.329 V at ff_wcs, outside its 0.25 to 0.31 V window, while the transimpedance amplifier kept 59 and 189 mV of headroom there. The design notes (section Crossings) give every figure.
+The shortest testbench of each block was also run once, outside sign-off, at four crossings of the ranges: ss_cold_high (ss and wcs passives at 1.32 V and -40 C), ff_hot_low (ff and bcs passives at 1.08 V and 85 C), ss_bcs (ss and bcs passives at 1.08 V and 85 C) and ff_wcs (ff and wcs passives at 1.32 V and -40 C), on the tree of commit 9091250 before the tank caps were enlarged. Every row that these testbenches measure was met there, the balun rows without mismatch. The stretch gain of 30 dB, which is set at tt alone, read 29.80 dB at ss_bcs, where the balun gain error before mismatch is 0.69 dB. vcm read 0.238 V at ss_bcs and 0.330 V at ff_wcs, outside its 0.25 to 0.31 V window, while the transimpedance amplifier kept 60 and 189 mV of headroom there. The design notes (section Real supply and the redrawn core) give every figure.
 
 Figures
 -------
 
-The table of figures is generated by ``python3 -m coquina.datasheet`` from the values that ``signoff run`` wrote for the receiver's configuration and for the LNA core's own in ``make test`` on a clean clone at commit ff87b0b, where both configurations ended SIGNOFF PASS. Its first line names the run. Each figure names its source: the model, the schematic or the extracted layout. Extracted layout means that the LNA is the netlist extracted from its drawn layout, with every other block as its schematic. tia_loop and tia_start hold no LNA, so their figures are schematic figures. The row s11 appears twice, once in rx_core (lna_sp) and once for the LNA core alone with its inductors, its bias current and the gm stage as its load (lna_match).
+The table of figures is generated by ``python3 -m coquina.datasheet`` from the values that ``signoff run`` wrote for the receiver's configuration and for the LNA core's own in ``make test`` on a clean clone at commit 9091250, where both configurations ended SIGNOFF PASS. Its first line names the run. Each figure names its source: the model, the schematic or the extracted layout. Extracted layout means that the LNA is the netlist extracted from its drawn layout, with every other block as its schematic. tia_loop and tia_start hold the LNA cell as a load on their supply, extracted like everywhere else, while the amplifier they judge is a schematic. The row s11 appears twice, once in rx_core (lna_sp) and once for the LNA core alone with its inductors, its bias current and the gm stage as its load (lna_match).
 
 Limits are the specification's, except those of the project's own rows gate_stress, trim_offset, tia_startup and tia_headroom. Min and Max are taken over every corner of the row and, for a sampled row, over every mismatch sample of every corner. A sampled row gives the worst of its tt samples as its typical figure and names the sample of its worst value. A row judged at tt alone, such as the two stretch goals, gives its tt figure. A row that reads not measured was not run and stands in the pending list with its reason.
 
@@ -182,24 +186,24 @@ Plots
 
 .. figure:: plots/conversion_gain.png
 
-   Conversion gain over the band at a 10 MHz IF and over the IF at a 5.000 GHz LO, at tt with the extracted LNA (``make sweeps``). The input 1 dB compression point from the same run is -28.9 dBm.
+   Conversion gain over the band at a 10 MHz IF and over the IF at a 5.000 GHz LO, at tt with the release's extracted LNA and its 1 ohm bench supply (``make sweeps`` on the release, whose pictures were committed at 7f63be4, not run again since the redraw). The input 1 dB compression point from the same run is -28.9 dBm.
 
 .. figure:: plots/s11.png
 
-   S11 at each trim code, at tt with the extracted LNA (``make sweeps``).
+   S11 at each trim code, at tt with the release's extracted LNA (``make sweeps`` on the release, whose pictures were committed at 7f63be4, not run again since the redraw).
 
 .. figure:: plots/lna_gain.png
 
-   LNA differential gain at each trim code, at tt with the extracted LNA (``make sweeps``).
+   LNA differential gain at each trim code, at tt with the release's extracted LNA (``make sweeps`` on the release, whose pictures were committed at 7f63be4, not run again since the redraw).
 
 .. figure:: plots/noise.png
 
-   Shares of the excess noise of the DSB noise figure, from the model at tt (model_noise.csv of the model bench in ``make test`` on a clean clone at commit ff87b0b, drawn by ``make plots``).
+   Shares of the excess noise of the DSB noise figure, from the model at tt (model_noise.csv of the model bench in ``make test`` on a clean clone at commit ff87b0b, on the release's LNA, drawn by ``make plots`` and not drawn again since the redraw).
 
 .. figure:: plots/twotone.png
 
-   Two-tone transient at tt with the extracted LNA (``make twotone``). The third-order products are not resolved by the transient, so no valid IIP3 comes from this run (design notes, section Long runs at tt).
+   Two-tone transient at tt with the release's extracted LNA (``make twotone`` on the release, whose picture was committed at 7f63be4, not run again since the redraw). The third-order products are not resolved by the transient, so no valid IIP3 comes from this run (design notes, section Long runs at tt).
 
 .. figure:: plots/lna_layout.png
 
-   The drawn LNA core, 156 by 173 um (``make layout-plot``).
+   The drawn LNA core, 178.8 by 165.9 um (``make layout-plot``).

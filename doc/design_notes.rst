@@ -488,3 +488,163 @@ CI time
 ``.ci/run`` on a clean clone at commit ff87b0b with an empty HOME, which ran pytest, ``make layout`` and ``signoff run`` on both configurations with all three faults, took 17 min 1 s of wall time with -j 8, inside the 30 minute aim. Its spec check of signoff/coquina_rx.toml took 520 s, led by the chain and the model, whose own chain makes it the longest run at about 7 to 9 minutes a corner, and its fault runs 444 s, led by gm_coupling, which reruns the model at every corner. Both configurations ended SIGNOFF PASS. The run with -j 2 was not repeated for this release. Before the model, ``.ci/run`` took 7 min 34 s with -j 8 and 16 min 47 s with -j 2, while the crossing runs and a schematic run held four to six of the other cores.
 
 The first cut, all schematic and with one configuration, took 1 min 39 s for ``signoff run`` with -j 8 and 4 min 59 s with -j 2.
+
+Real supply and the redrawn core
+--------------------------------
+
+Every bench now feeds vdd from the corner's supply through 0.3 ohm and 1 nH and ties the IP's vss to the bench ground through 0.1 nH. Inner voltages are read against the IP's vss and port quantities against the bench ground. Unless a note names another run, its figures are from ``signoff sim signoff/coquina_rx.toml lna_ac --corner tt --schematic --samples 0`` or from a scratch copy of that deck run with ngspice directly.
+
+Balun balance set by the supply resistor
+   With the bond and no decoupling, lna_ac read 5.65 dB and 14.4 degrees of balun error at tt. The CS tank has half the CG tank's impedance, so its circulating current is twice as large and of the opposite sign, and the two inductors' currents leave one CG tank's worth in the supply. A shared supply impedance Zs then puts a common term of about Q Zs/(omega Lp) times the CG tank voltage on both tanks, about 0.18 per ohm of Zs at a loaded Q near 6. The release's plain 1 ohm supply resistor was such a Zs, and the tank resistor and the fixed caps had been balanced against it, so the release's balance depended on the bench's supply resistor.
+
+Decoupling alone does not restore the balance
+   A cap_cmim between vdd and vss beside the tanks moves the shared impedance from the bond to the cap's own reactance, still about 1.5 ohm for 21.6 pF at 5 GHz. With the fixed caps to vss, 21.6 pF read 1.56 dB and 20.2 degrees, and 94 pF 1.85 dB and 12.9 degrees. The fixed tank caps now sit across the inductors, from each tank to vdd, so their circulating current never leaves the tank, and only the trim arrays, the device capacitance and the gm stage's input return through the supply. With 16 pF of decoupling (four 52 um cap_cmim) the step from a stiff supply to the bond then shrinks to about 0.5 dB and 3 degrees, and 9.6 or 29 pF move the balance by 0.4 or 0.2 dB. The tank resistors were set anew for that arrangement, 10 kohm across the CG tank (xrlp, from 0.8 kohm) and 1.3 kohm across the CS tank (xrln, new), which evens the loaded Q so that the corners detune both tanks alike.
+
+Supply resonance
+   The bond and the decoupling resonate near 1.1 GHz. At ss_cold the supply rings after the kick of lna_kick with a peak of 0.52 mV and falls 33 dB by 4 ns, and lna_stability reads 54.2 dB there in CI.
+
+TIA benches on a bare bond
+   tia_loop and tia_start replaced the LNA by its two tank inductors, so with the bond they would have seen 1 nH without the IP's decoupling. Their front end now instances the LNA cell itself, which carries its decoupling and tank caps as drawn. At tt on the schematic the differential margin moved from 81.95 to 81.98 degrees and the common-mode margin from 64.73 to 64.88 degrees.
+
+Operating point at three mismatch samples
+   The first CI run with the bond lost 3 of the 80 lna_ac runs, all at ss_cold, where gmin and source stepping both failed and the transient operating point stopped with a timestep too small. More iterations (itl1 and srcsteps) mended those three and broke five others. A 1e12 ohm shunt at every node (``.options rshunt=1e12`` in benches/static_rx.inc) let all 80 converge, and it moved the figures of samples that had converged by less than 0.03%.
+
+Noise figure of the first redraw
+   The first redraw read 3.87 dB of LNA noise figure capacitance-only at tt, against 3.03 dB on the schematic. Metal4 gate sheets over the devices and metal3 on every strip had put 27 fF between g2 and x2 and 56 fF from x2 to vss, and 148 fF of wiring in all sat on x2, which doubles the cascodes' noise. The gates are now fed through wide risers at the ends of contacted gate rows, metal3 runs on the drains only, and the source and drain bars keep 2 um from the gate rows. The noise figure reads 3.43 dB capacitance-only and 3.49 dB with resistance.
+
+Substrate of the devices in the rc extraction
+   Magic's substrate region is the active grown and closed over gaps under 0.84 um, so a tap strip more than that from a device's active did not join the device's body, and every body was 60 ohm from vss in the rc extraction. A tap now sits 0.9 um from each end of every active, which brings the bodies to 2.5 to 4 ohm.
+
+Shorts and DRC while redrawing
+   LVS found lna_outp, vdd and vss joined where a strap clearance was measured from the MIM edge rather than the plate edge, g4 joined to x2 where its metal4 route crossed the x2 strap, and rfin, g1, g2 and x2 joined to vss where the input cap overlapped cc and cg4. DRC found TopMetal2 wider than 30 um without slits (Slt.c.TM2), now drawn as stripes between closed slots, and overlapping via fields, now drawn on abutting boxes. Each was mended in the script.
+
+Tank re-centring on the redrawn core
+   The fixed caps were re-centred on the extracted core in rx_core with the bond, from a per-tank AC sweep of copies of the lna_ac deck at the four CI corners: xcfp from 20.57 to 19.45 um and xcfn from 30.60 to 29.1 um on a side. The trim search then picks code 3 at tt, code 1 at ss_hot and ss_cold and code 6 at ff_cold, which leaves one spare code at each end.
+
+Resistance of the redrawn core
+   ``make rc`` on a copy of the tree at commit 622d19c, whose fixed tank caps are 0.3% smaller on a side than the final tree's (note Trim range after the redraw), extracted the lna cell with wire and via resistance and ran its benches beside the capacitance-only extraction, without mismatch. Every LNA row holds with resistance, and the LNA gain stays within 0.5 dB.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Corner
+        - Capacitance only
+        - With resistance
+      * - LNA gain, port to tanks (lna_ac)
+        - tt
+        - 18.23 dB
+        - 17.75 dB
+      * - LNA gain, port to tanks (lna_ac)
+        - ss_hot
+        - 14.73 dB
+        - 14.48 dB
+      * - balun gain and phase error (lna_ac)
+        - tt
+        - 0.15 dB, 1.21 deg
+        - 0.04 dB, 2.53 deg
+      * - balun gain and phase error (lna_ac)
+        - ss_hot
+        - 0.23 dB, 1.56 deg
+        - 0.07 dB, 0.17 deg
+      * - LNA noise figure (lna_noise)
+        - tt
+        - 3.43 dB
+        - 3.49 dB
+      * - LNA noise figure (lna_noise)
+        - ss_hot
+        - 4.50 dB
+        - 4.54 dB
+      * - S11 in rx_core, worst code (lna_sp)
+        - tt
+        - -18.06 dB
+        - -18.51 dB
+      * - S11 in rx_core, worst code (lna_sp)
+        - ss_hot
+        - -15.94 dB
+        - -16.12 dB
+      * - S11 of the core alone (lna_match)
+        - tt
+        - -19.43 dB
+        - -19.82 dB
+      * - S11 of the core alone (lna_match)
+        - ss_hot
+        - -17.09 dB
+        - -17.22 dB
+
+   The release's core, run the same way, lost 8.69 dB of LNA gain at tt and read 2.39 dB of balun gain error and 6.01 dB of noise figure with resistance. The same run gives the resistance of each RF path from the rc-extracted netlist, with each end's terminals tied (``python3 -m coquina.paths``).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Path
+        - Release
+        - Redrawn
+      * - rfin pin to the M1 sources
+        - 12.68 ohm
+        - 1.88 ohm
+      * - rfin pin to the Cin bottom plate
+        - 9.16 ohm
+        - 0.11 ohm
+      * - Cc top plate to the M1 gates
+        - 18.50 ohm
+        - 0.70 ohm
+      * - Cin top plate to the M2 gates
+        - 17.61 ohm
+        - 0.36 ohm
+      * - lna_outp pin to the M3 drains
+        - 12.21 ohm
+        - 3.99 ohm
+      * - lna_outn pin to the M4 drains
+        - 10.74 ohm
+        - 1.28 ohm
+      * - lna_outp and lna_outn pins to their fixed caps' top plates
+        - 0.38 and 0.29 ohm
+        - 0.03 and 0.02 ohm
+      * - fixed caps' bottom plates to their supply pin
+        - 12.03 and 12.09 ohm (vss)
+        - 0.13 and 0.10 ohm (vdd)
+
+   The gate feed rows from the rppd ends (34 to 36 ohm) carry bias current alone. The rfin path to the M1 sources includes about 0.29 ohm of source contacts in the device, and zeroing every rfin wire in a copy of the rc netlist gains only 0.015 dB of noise figure, because a resistance in series with the CG source is cancelled like the CG device's own noise. Zeroing each net's wires in turn in a copy of the rc netlist at tt lowers the noise figure by 0.064 dB for vss (its substrate and metal together), 0.023 dB for g2 and 0.020 dB for x2, and by 0.128 dB for every wire at once. Magic lumps each strip's terminal at one point and treats poly as ideal, so these path figures rest on that model.
+
+   The chain at tt with the rc-extracted core (``make rc-chain``) did not finish within signoff's 30 minute limit while a CI run and the crossings shared the machine, so the chain's conversion gain with resistance was not measured. The capacitance-only chain in the same run read 35.33 dB.
+
+Trim range after the redraw
+   The CI run at commit 9091250 picked code 3 at tt, code 1 at ss_hot and ss_cold, and code 7 at ff_cold with 0.49 steps of resonance left, so ff_cold had no spare code above. Both fixed caps were enlarged by 0.3% on a side (xcfp 19.45 to 19.51 um, xcfn 29.1 to 29.19 um), and the trim search then picks codes 3, 1, 1 and 6 with at most 0.37 steps left (``signoff sim signoff/coquina_rx.toml trim --corner tt,ss_hot,ss_cold,ff_cold`` on that tree). The corners span six codes, from code 1 with wcs passives to codes 6 or 7 with bcs passives, so the eight codes leave one spare code at each end at the sign-off corners and none above at ss_bcs, which picks code 7 with 0.47 steps left. On the same tree lna_ac with 20 samples read at most 0.48 dB and 3.79 degrees of balun error (ss_cold), lna_sp at most -15.92 dB, lna_noise 3.43 dB at tt, and ``signoff run signoff/lna.toml`` ended SIGNOFF PASS. ``make rc`` was run before this change and not again.
+
+Crossings
+   The crossing corners were run once on the tree of commit 9091250, before the tank caps were enlarged, by ``signoff sim benches/oneoff.toml lna_ac lna_sp trim tia_loop tia_start chain --corner ss_cold_high,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 3``, the benches of ``make crossings`` run side by side. Every row was met. The stretch gain of 30 dB, which is set at tt alone, read 29.80 dB at ss_bcs.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - ss_cold_high
+        - ff_hot_low
+        - ss_bcs
+        - ff_wcs
+      * - conversion gain
+        - 35.95 dB
+        - 32.12 dB
+        - 29.80 dB
+        - 37.42 dB
+      * - balun error before mismatch
+        - 0.08 dB, 2.15 deg
+        - 0.35 dB, 1.89 deg
+        - 0.69 dB, 1.04 deg
+        - 0.15 dB, 2.82 deg
+      * - trim code, resonance left
+        - 1, 0.05 steps
+        - 7, 0.50 steps
+        - 7, 0.33 steps
+        - 1, 0.07 steps
+      * - vcm
+        - 0.307 V
+        - 0.255 V
+        - 0.238 V
+        - 0.330 V
+
+   The worst S11 was -15.11 dB at ss_bcs, the TIA margins at least 79.5 and 62.6 degrees and its headroom at least 59.5 mV (ss_bcs), the start-up error at most 2.2 mV and the quad terminal voltage at most 1.212 V (ss_cold_high). After the tank caps were enlarged, ff_hot_low picks code 6 with 0.36 steps left and ss_bcs still code 7 with 0.47 steps.
+
+CI time
+   ``.ci/run`` on a clean clone at commit 9091250 with an empty HOME took 23 min 40 s of wall time with -j 8 and ended SIGNOFF PASS on both configurations. The chain at -j 2 under ``make rc-chain`` and the crossings held three to four of the cores during most of it, so the time alone would be shorter. Its spec check of signoff/coquina_rx.toml took 726 s and its fault runs 598 s. The first clean-clone run, at commit f266d6c, took 27 min 49 s beside ``make rc`` and lost 3 of the 80 lna_ac runs (note above).

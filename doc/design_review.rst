@@ -153,3 +153,143 @@ The plan for the drawn core and the model was read once more against the specifi
      - Cp comes from a unit current into each RF node of the quad with both phases off (vb_lop = vb_lon = vb_lo - 0.35 V), as Im(Y)/omega at 5 GHz.
      - model.cp_ff at every corner (313 fF at tt, with the gm stage's output devices behind their coupling caps), and the model tests of Cp from a known capacitance.
 
+
+Review of the release
+---------------------
+
+The release that signed off the I channel was read side by side for the circuit at its limits, the drawn core, and the model with its datasheet, and once more by a CI run on a clean clone. R23 to R27, R30, R36 and R44 are taken in the redrawn core with the real supply. The others are taken with the Q channel (R28, R29, R32, R38) and with the low-gain mode and the model's linearity (R31, R33 to R35, R37), and their last column says so until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - Every via stack on an RF path was 2 by 2 cuts with one top via. Extracted with resistance, the release's LNA gain at tt fell from 17.61 to 8.92 dB, the balun gain imbalance rose from 0.06 to 2.39 dB and the LNA noise figure from 3.25 to 6.01 dB, and the chain lost 8.6 dB of conversion gain. The capacitance-only extraction of CI showed none of it.
+     - LNA gain, balun rows and noise figure with resistance
+     - Via fields sized to each RF wire, every MIM bottom plate strapped along a whole edge into a via field, and both gate rows of M2 contacted along their length and fed from both ends through wide risers.
+     - ``make rc`` (outside CI), recorded in the design notes (section Real supply and the redrawn core): with resistance the LNA gain at tt is 17.75 against 18.23 dB and at ss_hot 14.48 against 14.73 dB, every LNA row is met, and the path resistance of each RF net is printed. ``make rc-chain`` compares the chain at tt both ways.
+   * - R24
+     - The tank caps tapped the TopMetal2 spines about 75 um below the inductor pins, about 56 pH in series with each cap by hand estimate, which detunes the CS tank about 1.6% more than the CG tank. Magic extracts no inductance, so no bench saw it.
+     - balun rows
+     - The tank caps and trim arrays sit at the inductor pins, the CS connection is drawn at half the CG impedance, and each tank pin has a vdd pin beside it.
+     - The balun rows with 20 samples at every corner on the extracted core, and the rc comparison of R23.
+   * - R25
+     - M2's 4 mA left through about 4.7 ohm of Metal2 and four Via1 cuts, which degenerates about 16% of its gm, and the mirror diode MB sat 155 um from M2's source.
+     - CS gain and bias ratio
+     - M2's source goes straight down through dense vias into a wide vss plane over its tap strip, and MB sits beside M2 on the same source bar.
+     - The rc comparison of R23, and the chain's supply current.
+   * - R26
+     - MB was one 5 um finger 54 and 73 um from M1 and M2, no matched device had an end dummy, and every gate was contacted at one end, so the 1 : 8.5 : 41 current ratio carried edge and gradient errors that the kit's model does not show.
+     - bias ratio and balance
+     - MB in the M1 and M2 row in one orientation, a dummy finger at each end of each matched device, gates contacted at both ends.
+     - LVS, which drops the shorted dummies, the layout picture, and the balun rows with mismatch.
+   * - R27
+     - A third of the core was empty, and the script carried about 390 literal decimals, the tank cap sizes retyped from the schematic.
+     - area, maintainability
+     - Positions from the PCells' own shapes, every size read from the schematic, the CS side derived by the ratio n, and the empty area reclaimed.
+     - The core is 178.8 by 165.9 um, 29,668 um2 by ``signoff run signoff/lna.toml`` (lna.area_um2), with about 10,800 um2 of it the new decoupling.
+   * - R28
+     - With both LO inputs at rest at 0 V before they toggle, the first edge lifts the quad gates to 1.525 V at ss_cold, above 1.32 V in every high half-cycle for 9 ns.
+     - oxide stress at every LO enable
+     - A stiff vb_lo and a gate network sized for the step from rest, with benches that start the LO from rest.
+     - Taken with the Q channel (gate_stress with the LO from rest, and a start bench from the other rest state).
+   * - R29
+     - The TIA outputs sit at vcm with about 130 mV before the output devices leave saturation, so the input P1dB is -28.9 dBm while the model's IIP3 is -10.3 dBm.
+     - compression set by output swing
+     - More output room or less gain, so that P1dB is at least -26 dBm at tt with at least 30 dB of gain there.
+     - Taken with the Q channel (compression from ``make sweeps`` at tt and ss_hot).
+   * - R30
+     - Every bench fed vdd through a plain 1 ohm and tied vss to the bench ground, and the IP had no decoupling. With 1 nH and 0.3 ohm on vdd and 0.1 nH on vss the release read 5.11 dB and 14.9 degrees of balun error at tt without mismatch.
+     - balun rows and stability with a real supply
+     - The IP carries 16 pF of cap_cmim decoupling beside the tank pins, the fixed tank caps sit across the inductors so that the tanks' circulating current stays off the supply, and every bench feeds vdd through 1 nH and 0.3 ohm and vss through 0.1 nH, reading inner voltages against the IP's vss.
+     - Every row of both configurations with that supply, lna_stability and the balun rows in particular, and the note on the balance in the design notes.
+   * - R31
+     - The two-tone's upper level drives the TIA near its clipping current, so the measured slope is 4.2 dB/dB rather than 3.
+     - IIP3 without a transistor check
+     - Three levels at -57, -51 and -45 dBm with a regression slope, and the solver judged by two tolerance settings.
+     - Taken with the low-gain mode (``make twotone``).
+   * - R32
+     - Cp came from single-ended probes with its real part dropped, 313 fF against 334 fF from a differential probe at tt, and the 2.1 to 2.9 mS shunt moves the noise figure at ss_hot from 7.38 to 8.54 dB.
+     - noise_figure uncertain by up to 1.2 dB
+     - Cp and its shunt conductance from a differential probe, both carried into the TIA noise gain.
+     - Taken with the Q channel (noise_figure and a model test with a known shunt conductance).
+   * - R33
+     - The model's IIP3 leaves out the switches and takes the TIA at DC, whose loop gain falls from 11.7 to 6.7 at 10 MHz. The figure is right because two omissions offset.
+     - iip3 right by chance
+     - The TIA stage from a two-tone of the TIA alone at the IF, and the switches from a sweep of the current split against RF amplitude.
+     - Taken with the low-gain mode (iip3 at every corner against ``make twotone``).
+   * - R34
+     - The datasheet named one commit for figures made later, named no run for the long runs, and called a resonator fit a prediction.
+     - figures without a true source
+     - Every figure names the run that made it, and the row is called a resonator fit.
+     - Taken with the low-gain mode, when the datasheet is written anew. Figures added since name their run.
+   * - R35
+     - friis() said available gain but took EMF-referred voltage gain, and the hand LNA figure took gamma = 1 without saying so.
+     - wrong contract for other use
+     - The functions say what they take, and the hand figure names its gamma.
+     - Taken with the low-gain mode (the model tests).
+   * - R36
+     - With the system Python first on the path (Debian 3.13, externally managed), ``pip install`` stopped and .ci/run failed in 1 s.
+     - CI fails on a fresh machine
+     - .ci/run installs the Python packages into a virtual environment under build/ and every Python step runs from it.
+     - .ci/run in a clean clone with an empty HOME, with the machine's PATH and with /usr/sbin:/usr/bin:/sbin:/bin, as far as pytest and ``make layout`` in the second case.
+   * - R37
+     - coquina/model.py was 823 lines, most of them SPICE decks written as Python strings.
+     - the model does not read like its equations
+     - The model's block benches become plain decks in benches/model/.
+     - Taken with the low-gain mode.
+   * - R38
+     - The model fault reran the model's own chain transient at every corner, 490 s of a 19 min 46 s CI run.
+     - CI time
+     - The chain bench prints the model's gain error itself, and the model bench keeps its block benches alone.
+     - Taken with the Q channel (CI wall time at -j 8).
+   * - R44
+     - In a fresh clone ``make sim`` stopped at once because build/gds/lna.gds did not exist, and the Python packages were installed only by .ci/run.
+     - a new user's first run fails
+     - Every make target that simulates depends on the layout and on the virtual environment.
+     - ``make sim`` run first in a fresh clone with an empty HOME, which drew the layout, made the environment and ended with exit 0.
+
+Review of the plan for I/Q, low gain and the drawn back end
+-----------------------------------------------------------
+
+The plan's sections for the Q channel, the low-gain mode and the drawn back end were read against the specification and the release, with the release's operating points, an .op with a supply source for each block, and an AC probe of the quad's RF nodes with one and with two quads. Each finding is taken when its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R39
+     - A 25% pulse through a coupling cap leaves each gate at vb_lo - Vpp/4 for three quarters of the period, so adjacent phases cross 0.14 to 0.15 V above threshold with the 50% bias rule and an I and a Q switch on the same RF node conduct together for 15% of the period. The gate reaches 1.37 V at ss_cold in every cycle.
+     - channels joined, gate_stress fails
+     - vb_lo + Vpp/4 at least 30 mV below vcm + Vth and vb_lo + Vpp at most about 1.27 V at every corner, with wider switches.
+     - Taken with the Q channel (project rows lo_underdrive, gate_stress and gate_stress_start).
+   * - R40
+     - The release draws 14.72 mA at tt (LNA 4.90, bias 0.48, gm stage 4.77, TIA 4.58 mA), so two such TIAs leave 0.7 mA under 20 mA, and low gain draws about 14.4 mA against 14 mA.
+     - supply rows fail
+     - Each TIA at most 3.8 mA, about 18 mA in high gain and 13.2 mA in low gain.
+     - Taken with the Q channel (supply_current and lg_supply_current at tt).
+   * - R41
+     - Each RF node visits all four TIA inputs in turn, so the switched Cp carries the other channel's TIA noise into each channel with the gain 2 f_LO Cp Rf, about 0.6 dB of noise figure at ss_hot that a one-TIA model leaves out.
+     - noise_figure optimistic
+     - The baseband noise bench holds both TIAs joined by the four-phase network, and Cp is held down for 0.5 dB of margin.
+     - Taken with the Q channel (noise_figure and a known-case model test).
+   * - R42
+     - Steering the LNA current into the quads steps the gain by only 6 to 10 dB, and an NMOS switch cannot turn on at the tanks.
+     - lg_conversion_gain fails by 5 to 9 dB
+     - The switch pair sits at vcm behind a DC block, and the mode also brings Rf to about Rf/3.5.
+     - Taken with the low-gain mode (lg_conversion_gain, lg_iip3 and both TIA margins in both modes).
+   * - R43
+     - Chain-length transients for the Q channel and the low-gain mode make about 250 CPU-minutes, 31 minutes on a perfect 8-way split.
+     - CI time
+     - The chain becomes a command bench with the model's gain blocks, iq runs its samples at two corners in CI, and chain_lg at three.
+     - Taken with the Q channel and the low-gain mode (CI wall time at -j 8).

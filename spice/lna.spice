@@ -47,8 +47,8 @@ xrln vdd lna_outn vss rppd w=2u l=10u ; 1.3 kohm
 * the fixed caps sit across the inductors, so that their circulating current stays off the supply.
 * returned to vss, the cs tank's current, twice the cg tank's and opposite, leaves one tank's worth
 * in the decoupling, and that costs several dB of balance.
-xcfp lna_outp vdd cap_cmim w=19.45u l=19.45u ; 0.57 pF, sets both tanks at 5.0 GHz at code 3 on the extracted core inside rx_core
-xcfn lna_outn vdd cap_cmim w=29.1u l=29.1u ; 1.27 pF, each tank centred on its own
+xcfp lna_outp vdd cap_cmim w=19.51u l=19.51u ; 0.57 pF, sets both tanks at 5.0 GHz at code 3 on the extracted core inside rx_core
+xcfn lna_outn vdd cap_cmim w=29.19u l=29.19u ; 1.27 pF, each tank centred on its own
 
 * cg trim array, bit k is 2^k units
 xtp0 lna_outp trim0 vss lna_trim_unit

@@ -17,32 +17,32 @@ Every circuit is a hand-written SPICE subcircuit in spice/ on the kit's sg13_lv 
 
 ## Results
 
-Figures from `make test` on a clean clone at commit ff87b0b, which ran `signoff run` on signoff/coquina_rx.toml and signoff/lna.toml, with an empty HOME, in 17 min 1 s with -j 8. The LNA is simulated as the netlist extracted from its drawn layout in every bench that holds it. The other blocks are simulated as their schematics with estimated wire loads, and tia_loop and tia_start replace the LNA by its two tank inductors, so their rows are schematic figures. The balun rows are the worst of 20 mismatch samples at each corner. doc/design_notes.rst gives every row on the schematic beside these.
+Figures from `make test` on a clean clone at commit 9091250, which ran `signoff run` on signoff/coquina_rx.toml and signoff/lna.toml, with an empty HOME, in 23 min 40 s with -j 8 while other runs shared the machine. Every bench feeds vdd through 0.3 ohm and 1 nH and vss through 0.1 nH, the bond that the IP assumes, and the IP carries 16 pF of its own decoupling. The LNA is simulated as the netlist extracted from its drawn layout in every bench that holds it, tia_loop and tia_start included, where it loads the TIA's supply. The other blocks are simulated as their schematics with estimated wire loads. The balun rows are the worst of 20 mismatch samples at each corner.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| conversion gain, 10 MHz IF, default code | at least 25 dB | 34.6 dB | 29.8 dB (ss_hot) | extracted LNA, chain transient |
-| IF purity at the output | at least 20 dB | 44.4 dB | 43.2 dB (ff_cold) | extracted LNA, chain transient |
-| supply current | at most 20 mA at tt | 14.7 mA | | extracted LNA, chain transient |
-| S11, 4.9 to 5.1 GHz, every code, in rx_core | at most -8 dB | -20.7 dB | -16.9 dB (ss_hot) | extracted LNA, lna_sp |
-| S11, 4.9 to 5.1 GHz, every code, LNA core alone | at most -8 dB | -22.5 dB | -18.1 dB (ss_hot) | extracted LNA, lna_match |
-| flatness after trim | at most 1.5 dB | 0.33 dB | 0.56 dB (ss_cold) | extracted LNA, trim |
-| resonance left after trim | at most 1 step | 0.01 steps | 0.43 steps (ss_hot) | extracted LNA, trim |
-| balun gain imbalance, 20 samples | at most 1 dB | 0.13 dB | 0.48 dB (ff_cold) | extracted LNA, lna_ac |
-| balun phase imbalance, 20 samples | at most 10 deg | 2.3 deg | 3.7 deg (ff_cold) | extracted LNA, lna_ac |
-| TIA differential phase margin | at least 45 deg | 82.0 deg | 80.0 deg (ff_cold) | schematic, tia_loop |
-| TIA common-mode phase margin | at least 45 deg | 64.7 deg | 61.2 deg (ff_cold) | schematic, tia_loop |
-| TIA headroom, smallest Vsd less Vdsat | at least 50 mV | 122 mV | 77 mV (ss_hot) | schematic, tia_loop |
-| TIA start-up error | at most 20 mV | 1.1 mV | 1.1 mV (tt) | schematic, tia_start |
-| LNA ring-down, 1 to 4 ns | at least 20 dB | 61.1 dB | 57.7 dB (ss_cold) | extracted LNA, lna_kick |
+| conversion gain, 10 MHz IF, default code | at least 25 dB | 35.3 dB | 30.3 dB (ss_hot) | extracted LNA, chain transient |
+| IF purity at the output | at least 20 dB | 44.3 dB | 43.2 dB (ff_cold) | extracted LNA, chain transient |
+| supply current | at most 20 mA at tt | 14.8 mA | | extracted LNA, chain transient |
+| S11, 4.9 to 5.1 GHz, every code, in rx_core | at most -8 dB | -18.1 dB | -15.9 dB (ss_hot) | extracted LNA, lna_sp |
+| S11, 4.9 to 5.1 GHz, every code, LNA core alone | at most -8 dB | -19.4 dB | -17.1 dB (ss_hot) | extracted LNA, lna_match |
+| flatness after trim | at most 1.5 dB | 0.58 dB | 0.61 dB (ff_cold) | extracted LNA, trim |
+| resonance left after trim | at most 1 step | 0.33 steps | 0.49 steps (ff_cold) | extracted LNA, trim |
+| balun gain imbalance, 20 samples | at most 1 dB | 0.42 dB | 0.55 dB (ss_cold) | extracted LNA, lna_ac |
+| balun phase imbalance, 20 samples | at most 10 deg | 2.9 deg | 3.7 deg (ss_cold) | extracted LNA, lna_ac |
+| TIA differential phase margin | at least 45 deg | 82.0 deg | 80.0 deg (ff_cold) | schematic TIA, extracted LNA on its supply, tia_loop |
+| TIA common-mode phase margin | at least 45 deg | 64.9 deg | 61.4 deg (ff_cold) | schematic TIA, extracted LNA on its supply, tia_loop |
+| TIA headroom, smallest Vsd less Vdsat | at least 50 mV | 122 mV | 81 mV (ss_hot) | schematic TIA, tia_loop |
+| TIA start-up error | at most 20 mV | 1.1 mV | 1.1 mV (tt) | schematic TIA, tia_start |
+| LNA ring-down, 1 to 4 ns | at least 20 dB | 56.9 dB | 54.2 dB (ss_cold) | extracted LNA, lna_kick |
 | quad terminal voltage | at most 1.32 V | 1.08 V | 1.17 V (ss_cold) | extracted LNA, chain transient |
-| LNA noise figure (stretch) | at most 3.5 dB at tt | 3.25 dB | | extracted LNA, lna_noise |
-| conversion gain (stretch) | at least 30 dB at tt | 34.6 dB | | extracted LNA, chain transient |
-| DSB noise figure (estimate) | at most 9 dB | 4.97 dB | 7.38 dB (ss_hot) | model, extracted LNA |
-| IIP3 | at least -18 dBm | -10.3 dBm | -10.6 dBm (ff_cold) | model, extracted LNA |
-| model against the chain, conversion gain | at most 1 dB | 0.10 dB | 0.54 dB (ff_cold) | model and chain, extracted LNA |
+| LNA noise figure (stretch) | at most 3.5 dB at tt | 3.43 dB | | extracted LNA, lna_noise |
+| conversion gain (stretch) | at least 30 dB at tt | 35.3 dB | | extracted LNA, chain transient |
+| DSB noise figure (estimate) | at most 9 dB | 4.95 dB | 7.47 dB (ss_hot) | model, extracted LNA |
+| IIP3 | at least -18 dBm | -10.7 dBm | -10.7 dBm (tt) | model, extracted LNA |
+| model against the chain, conversion gain | at most 1 dB | 0.16 dB | 0.57 dB (ff_cold) | model and chain, extracted LNA |
 
-Both configurations end SIGNOFF PASS in that run. signoff/lna.toml: the drawn core has no DRC error, matches its schematic in LVS, meets S11 at every corner and its layout fault is caught. signoff/coquina_rx.toml: every row is met at every corner, the planted TIA fault fails tia_stability at every corner (29.8 to 33.5 deg) and the planted gm-stage fault fails noise_figure at every corner (18.4 to 22.0 dB). What is not built or not met stands in `signoff/pending`, each row with its reason. Only SIGNOFF PASS is signed off.
+Both configurations end SIGNOFF PASS in that run. signoff/lna.toml: the drawn core has no DRC error, matches its schematic in LVS, meets S11 at every corner and its layout fault is caught. signoff/coquina_rx.toml: every row is met at every corner, the planted TIA fault fails tia_stability at every corner (29.8 to 33.5 deg) and the planted gm-stage fault fails noise_figure at every corner (18.3 to 21.9 dB). After that run the fixed tank caps were enlarged by 0.3% on a side, so that ff_cold picks code 6 and keeps a spare code, and the LNA benches, the trim search and signoff/lna.toml were run again on that tree (design notes, section Real supply and the redrawn core). What is not built or not met stands in `signoff/pending`, each row with its reason. Only SIGNOFF PASS is signed off.
 
 The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners, its source and the run that made it, the model's block figures, and the plots of the long runs.
 
@@ -50,7 +50,7 @@ The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical a
 
 ![LNA core](doc/plots/lna_layout.png)
 
-layout/lna.py draws the lna cell from the kit's PCells, 156 by 173 um (27,008 um2 by `signoff run signoff/lna.toml`). The CG device and its cascode sit left of the centre line and the CS device and its cascode right of it. Both tanks rise on equal TopMetal2 spines to the top edge, where lna_outp and lna_outn meet the off-core inductors, and rfin leaves on TopMetal2 at the bottom edge. The two trim arrays are built from one unit cell (41 fF MIM, its switch and its hold-down resistor), seven units on the CG tank and fourteen on the CS tank, and a substrate tap ring surrounds the core. `make layout` writes build/gds/lna.gds and `make layout-plot` redraws the picture above from it. The netlist that `signoff extract signoff/lna.toml lna` writes holds 170 devices, one for each drawn finger.
+layout/lna.py draws the lna cell from the kit's PCells, 178.8 by 165.9 um (29,668 um2 by `signoff run signoff/lna.toml`), reading every device size from spice/lna.spice. The 16 pF decoupling block sits at the top centre between the two tank columns, with lna_outp on the left and lna_outn on the right of the top edge, each beside a vdd pin and its fixed tank cap. The CS column is the CG column mirrored and doubled: both trim arrays are built from one unit cell (41 fF MIM, its switch and its hold-down resistor), seven units on the CG tank and fourteen on the CS tank, and the CS strap carries twice the cuts. The devices sit in one band along the bottom, each matched device with a shorted dummy finger at each end and its gate rows contacted along their length and fed from both ends, the mirror diode beside M2 on the same vss plane, and Cin over the rfin pin at the bottom edge. Via fields on every RF path are sized to their wires, and `make rc` shows the core with its wire and via resistance. `make layout` writes build/gds/lna.gds and `make layout-plot` redraws the picture above from it. The netlist that `signoff extract signoff/lna.toml lna` writes holds 185 devices, one for each drawn finger.
 
 ## Use
 
