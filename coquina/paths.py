@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from coquina.wrdata import DataError
+from coquina.wrdata import DataError, number
 
 # terminal order of each kit device in an extracted netlist, top plate first on a mim
 TERMINALS = {
@@ -53,16 +53,6 @@ def net_of(node):
     """Net of a node in signoff's extracted netlist, where the resistive
     extraction names each node NET__SUFFIX and the net's own node NET."""
     return node.split("__", 1)[0]
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise DataError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise DataError(f"{where}: {text!r} is not finite")
-    return value
 
 
 def read_netlist(path):

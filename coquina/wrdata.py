@@ -57,6 +57,16 @@ def read_wrdata(path):
 PRINTED = re.compile(r"^\s*(\S.*?)\s*=\s*(\S+)\s*$")
 
 
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DataError(f"{where} is not a number ({text!r})") from None
+    if not math.isfinite(value):
+        raise DataError(f"{where} is not finite ({text!r})")
+    return value
+
+
 def read_printed(path):
     """'name = value' lines, as ngspice's print or a figure report writes
     them, in order. Any other line is an error."""
@@ -71,13 +81,7 @@ def read_printed(path):
         if not match:
             raise DataError(f"{path}: unparsed line {line.strip()!r}")
         name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise DataError(f"{path}: {name} is not a number") from None
-        if not math.isfinite(value):
-            raise DataError(f"{path}: {name} is not finite")
-        values.append((name, value))
+        values.append((name, number(text, f"{path}: {name}")))
     if not values:
         raise DataError(f"{path}: no values")
     return values
