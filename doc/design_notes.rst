@@ -607,7 +607,7 @@ Resistance of the redrawn core
 
    The gate feed rows from the rppd ends (34 to 36 ohm) carry bias current alone. The rfin path to the M1 sources includes about 0.29 ohm of source contacts in the device, and zeroing every rfin wire in a copy of the rc netlist gains only 0.015 dB of noise figure, because a resistance in series with the CG source is cancelled like the CG device's own noise. Zeroing each net's wires in turn in a copy of the rc netlist at tt lowers the noise figure by 0.064 dB for vss (its substrate and metal together), 0.023 dB for g2 and 0.020 dB for x2, and by 0.128 dB for every wire at once. Magic lumps each strip's terminal at one point and treats poly as ideal, so these path figures rest on that model.
 
-   The chain at tt with the rc-extracted core (``make rc-chain``) did not finish within signoff's 30 minute limit while a CI run and the crossings shared the machine, so the chain's conversion gain with resistance was not measured. The capacitance-only chain in the same run read 35.33 dB.
+   The chain at tt with the rc-extracted core read 34.87 dB of conversion gain against 35.33 dB capacitance-only, 0.46 dB lower, with 14.85 against 14.83 mA of supply current and the same 1.082 V quad terminal voltage, on the same tree as ``make rc``. ``make rc-chain`` ran its capacitance-only chain, but its chain with resistance did not finish within signoff's 30 minute limit while a CI run and the crossings shared the machine. The rc chain was then run again alone from a copy of the scratch configuration with ``patience = 3`` added (``signoff sim build/rc/coquina_rx_rc_long.toml chain --corner tt -j 1``), and took about 28 minutes.
 
 Trim range after the redraw
    The CI run at commit 9091250 picked code 3 at tt, code 1 at ss_hot and ss_cold, and code 7 at ff_cold with 0.49 steps of resonance left, so ff_cold had no spare code above. Both fixed caps were enlarged by 0.3% on a side (xcfp 19.45 to 19.51 um, xcfn 29.1 to 29.19 um), and the trim search then picks codes 3, 1, 1 and 6 with at most 0.37 steps left (``signoff sim signoff/coquina_rx.toml trim --corner tt,ss_hot,ss_cold,ff_cold`` on that tree). The corners span six codes, from code 1 with wcs passives to codes 6 or 7 with bcs passives, so the eight codes leave one spare code at each end at the sign-off corners and none above at ss_bcs, which picks code 7 with 0.47 steps left. On the same tree lna_ac with 20 samples read at most 0.48 dB and 3.79 degrees of balun error (ss_cold), lna_sp at most -15.92 dB, lna_noise 3.43 dB at tt, and ``signoff run signoff/lna.toml`` ended SIGNOFF PASS. ``make rc`` was run before this change and not again.

@@ -172,7 +172,7 @@ The release that signed off the I channel was read side by side for the circuit 
      - Every via stack on an RF path was 2 by 2 cuts with one top via. Extracted with resistance, the release's LNA gain at tt fell from 17.61 to 8.92 dB, the balun gain imbalance rose from 0.06 to 2.39 dB and the LNA noise figure from 3.25 to 6.01 dB, and the chain lost 8.6 dB of conversion gain. The capacitance-only extraction of CI showed none of it.
      - LNA gain, balun rows and noise figure with resistance
      - Via fields sized to each RF wire, every MIM bottom plate strapped along a whole edge into a via field, and both gate rows of M2 contacted along their length and fed from both ends through wide risers.
-     - ``make rc`` (outside CI), recorded in the design notes (section Real supply and the redrawn core): with resistance the LNA gain at tt is 17.75 against 18.23 dB and at ss_hot 14.48 against 14.73 dB, every LNA row is met, and the path resistance of each RF net is printed. ``make rc-chain`` compares the chain at tt both ways, and its run with resistance has not finished yet (signoff/pending).
+     - ``make rc`` (outside CI), recorded in the design notes (section Real supply and the redrawn core): with resistance the LNA gain at tt is 17.75 against 18.23 dB and at ss_hot 14.48 against 14.73 dB, every LNA row is met, and the path resistance of each RF net is printed. The chain at tt reads 34.87 dB of conversion gain with resistance against 35.33 dB without (``make rc-chain``, its rc run repeated with a longer time limit).
    * - R24
      - The tank caps tapped the TopMetal2 spines about 75 um below the inductor pins, about 56 pH in series with each cap by hand estimate, which detunes the CS tank about 1.6% more than the CG tank. Magic extracts no inductance, so no bench saw it.
      - balun rows
