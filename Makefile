@@ -5,6 +5,7 @@ JOBS ?= $(shell nproc)
 CORNER ?= tt
 
 GDS := build/gds/lna.gds
+DRAWN := lna
 DRAW := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
 # every python3 that a recipe or a signoff post starts comes from build/venv, whatever python3 is first outside
@@ -16,8 +17,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 VENV_READY := $(VENV)/installed
 PLOTS_READY := $(VENV)/installed-plots
 
-.PHONY: all venv sim test pytest signoff pending bench layout layout-plot crossings noise-parts twotone sweeps \
-        plots rc rc-chain clean
+.PHONY: all venv sim test pytest signoff pending bench layout antenna layout-plot crossings noise-parts twotone \
+        sweeps plots rc rc-chain clean
 
 all: test
 
@@ -50,7 +51,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: pytest layout signoff pending
+test: pytest layout antenna signoff pending
 
 # layout always redraws, and the simulating targets redraw only a missing or older GDS
 layout:
@@ -58,6 +59,34 @@ layout:
 
 $(GDS): layout/lna.py spice/lna.spice
 	$(DRAW) layout/lna.py
+
+ANTENNA_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+ANTENNA := build/antenna
+
+# the kit's antenna deck on every drawn cell, which signoff's drc leaves out
+# the deck needs klayout.db, which build/venv lacks, so its python3 comes from the path that make started with
+antenna: layout
+	@deck="$(ANTENNA_DECK)"; outside="$(OUTSIDE_PATH)"; \
+	[ -f "$$deck" ] || { echo "make antenna: no antenna deck at $$deck" >&2; exit 1; }; \
+	klayout_python=$$(IFS=:; for dir in $$outside; do \
+	  if [ -n "$$dir" ] && [ -x "$$dir/python3" ] && "$$dir/python3" -c "import klayout.db" > /dev/null 2>&1; then \
+	    echo "$$dir/python3"; break; \
+	  fi; \
+	done); \
+	[ -n "$$klayout_python" ] || { echo "make antenna: no python3 on the outside PATH imports klayout.db" >&2; exit 1; }; \
+	status=0; \
+	for cell in $(DRAWN); do \
+	  run=$(ANTENNA)/$$cell; \
+	  rm -rf $$run; mkdir -p $$run; \
+	  "$$klayout_python" "$$deck" --path=build/gds/$$cell.gds --topcell=$$cell --antenna_only --mp=1 --run_dir=$$run \
+	    > $$run/deck.log 2>&1; \
+	  deck_status=$$?; \
+	  python3 -m coquina.antenna $$cell $$run/$${cell}_$${cell}_antenna.lyrdb || status=1; \
+	  if [ $$deck_status != 0 ]; then \
+	    echo "make antenna: the deck exited with status $$deck_status on $$cell, see $$run/deck.log" >&2; status=1; \
+	  fi; \
+	done; \
+	exit $$status
 
 layout-plot: layout
 	$(DRAW) layout/plot.py

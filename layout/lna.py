@@ -759,6 +759,18 @@ for name, device in (("xm3", m3), ("xm4", m4)):
     draw(top, "Metal3", box(device["right"] - RISER, device["rows"]["top"][1] - 0.5,
                             gate_pad.right, device["rows"]["top"][1]))
 
+# antenna diode on g3, beside m3's right riser
+# cg3's topmetal1 plate is 259 times m3's gate area against 200, and the rule is cumulative, so no jump down clears it
+# the pcell's metal1 ends flush with its contacts, so it gets the enclosure that M1.c1 asks for
+diode_name = one("dantenna", g3)
+diode = pcell("dantenna", w=size(diode_name), l=size(diode_name, "l"))
+diode_body = shapes(diode, "Activ")[0]
+where = db.DTrans(m3["right"] + 1.0 - diode_body.left, m3["active"].center().y - diode_body.center().y)
+place(top, diode, where)
+diode_pad = draw(top, "Metal1", shapes(diode, "Metal1", where)[0].enlarged(RULE["M1_c1"], RULE["M1_c1"]))
+spot(top, "Via1", diode_pad.center().x, diode_pad.center().y)
+draw(top, "Metal2", box(m3["right"] - 0.5, diode_pad.bottom, diode_pad.right, diode_pad.top))
+
 # cascode gate caps into the block
 foot = box(cg3["bottom"].right - 4.0, cg3["bottom"].top - 1.0, cg3["bottom"].right, block_bottom + 8.0)
 draw(top, "Metal5", foot)
