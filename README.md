@@ -68,7 +68,7 @@ layout/lna.py draws the lna cell from the kit's PCells, 178.8 by 165.9 um (29,66
 
 `make bench BENCH=lna_sp CORNER=ss_hot` runs one bench at one corner, and `make bench BENCH=model CORNER=tt` runs the cascade model, which writes build/sim/model/spec/model/tt/model_noise.csv for `make plots`. CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
-Every target that runs Python or signoff first makes build/venv, a virtual environment of the python3 on PATH with numpy and pytest from PyPI (and matplotlib with Pillow for `make plots`), and puts its bin first on PATH, so the benches' posts run in it too. On Debian, `python3 -m venv` needs the package python3-venv, which .ci/run installs where it is missing. Every target that simulates draws build/gds/lna.gds first when it is missing or older than layout/lna.py or spice/lna.spice, so `make sim` and `make test` each work first on a fresh clone.
+Every target that runs Python or signoff first makes build/venv, a virtual environment of the python3 on PATH with numpy and pytest from PyPI (and matplotlib with Pillow for `make plots`), and puts its bin first on PATH, so the benches' posts run in it too. `make antenna` is the exception: the kit's deck needs the klayout module, which build/venv lacks, so it runs under the first python3 on the starting PATH that imports klayout.db, and its report reader uses the standard library alone. On Debian, `python3 -m venv` needs the package python3-venv, which .ci/run installs where it is missing. Every target that simulates draws build/gds/lna.gds first when it is missing or older than layout/lna.py or spice/lna.spice, so `make sim` and `make test` each work first on a fresh clone.
 
 `make rc` copies signoff/coquina_rx.toml and signoff/lna.toml into build/rc with parasitics = "rc" on the lna cell, runs lna_match, lna_ac without mismatch, lna_noise and lna_sp at tt and ss_hot on both extractions, and writes each figure both ways with their difference to build/rc/rc.txt. Below them it gives the resistance of each RF path of the lna cell from the rc-extracted netlist, from `python3 -m coquina.paths`, between the device terminals that it finds by their nets. Logs go to build/rc/rc.log. It takes about 3 minutes. `make rc-chain` runs the chain at tt both ways, and its run with resistance takes about 28 minutes alone, close to signoff's 30 minute limit for one run, so it is best run on an idle machine.
 
