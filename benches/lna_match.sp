@@ -1,5 +1,6 @@
 coquina-rx lna_match, input reflection of the lna core alone at every trim code
 .include spice/gm.spice
+.include spice/rf_esd.spice
 
 .param code=3
 
@@ -13,9 +14,14 @@ vrf rf_source 0 dc 0 ac 1
 rrf rf_source rfin 50
 
 * lumped inductors off the drawn core, as in rx_core
-xls rfin vss inductor l=3.3n
+xls rfin vss inductor l=2.5n
 xlp vdd lna_outp inductor l=1.05n
 xln vdd lna_outn inductor l=0.525n
+
+* port protection, wire and pad, as in rx_core
+xesd rfin vdd vss rf_esd
+xwire_rfin rfin vss cparasitic c=30f
+xpad_rfin rfin vss cparasitic c=30.7f ; 80 by 80 um rf pad on topmetal2 alone, 20.7 fF of area and 10.0 fF of fringe to substrate
 
 * bias currents from sources with 1 meg and 1 pf
 ilna vss ib_lna 100u

@@ -22,7 +22,8 @@ vgate_n vb_lo vb_lon 0.35
 * the lna cell itself rather than a copy of its decoupling, so that the TIA's supply carries
 * the cell's decoupling, tank caps and current as they are drawn and as they change
 xlna rfin lna_outp lna_outn ib_lna trim2 trim1 trim0 vdd vss lna
-xls rfin vss inductor l=3.3n
+xls rfin vss inductor l=2.5n
+xesd rfin vdd vss rf_esd
 xlp vdd lna_outp inductor l=1.05n
 xln vdd lna_outn inductor l=0.525n
 rrf rfin 0 50
@@ -36,8 +37,9 @@ xbias ibias vcm vb_lo ib_lna ib_gm ib_tia vdd vss bias
 xgm lna_outp lna_outn gm_outp gm_outn ib_gm vdd vss gm
 xquad gm_outp gm_outn if_p if_n lop lon vb_lop vb_lon vss quad
 
-* wire loads as in rx_core
+* wire and pad loads as in rx_core
 xwire_rfin rfin vss cparasitic c=30f
+xpad_rfin rfin vss cparasitic c=30.7f
 xwire_lna_outp lna_outp vss cparasitic c=20f
 xwire_lna_outn lna_outn vss cparasitic c=20f
 xwire_gm_outp gm_outp vss cparasitic c=15f

@@ -13,7 +13,7 @@ rfin --+-- lna ===(tank p/n, 3-bit trim each)=== gm ==(C)== quad ==== tia_amp + 
       vss
 ```
 
-Every circuit is a hand-written SPICE subcircuit in spice/ on the kit's sg13_lv transistors, rppd resistors and cap_cmim capacitors. The three LNA inductors are lumped models with a Q of 10 (spice/inductor.spice), because the kit has none.
+Every circuit is a hand-written SPICE subcircuit in spice/ on the kit's sg13_lv transistors, rppd resistors and cap_cmim capacitors, and rfin carries the kit's 2 kV ESD diode pair (spice/rf_esd.spice). The three LNA inductors are lumped models with a Q of 10 (spice/inductor.spice), because the kit has none.
 
 ## Results
 
@@ -79,7 +79,7 @@ The project needs ngspice (45), KLayout (0.30) with the kit's PCell library, Mag
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a block: lna, bias, gm, quad, tia_amp, tia_net, with the parents tia, rx_core and rx and the lumped inductor |
+| spice/ | one subcircuit a block: lna, rf_esd, bias, gm, quad, tia_amp, tia_net, with the parents tia, rx_core and rx and the lumped inductor |
 | layout/ | lna.py, the script that draws the LNA core, and plot.py, which draws its picture |
 | benches/ | ngspice decks: chain, lna_sp, lna_ac, lna_noise, lna_kick, lna_match, tia_loop, tia_start, with their shared front ends, oneoff.toml, the configuration of the crossing corners and the outside-CI benches, and long.toml with the decks of the long runs (twotone, sweep, lna_codes) |
 | coquina/ | the measurements each bench's post runs, the trim search, the cascade model (model.py), the long runs' measurements and pictures, and the generators of the datasheet's tables |
