@@ -7,11 +7,15 @@
 * figures of the samples that converged either way moved by less than 0.03%
 .options rshunt=1e12
 
-* supply through the bond
+* supply through the bond, or a stiff supply at the ip's pins at bond=0 (alterparam and reset).
+* bond enters as scale so that the bond's values stay literal: written as {0.3*bond}, a value
+* came out one ulp off and moved lna_ac in the fifth digit. rsupply keeps a billionth of its
+* value at bond=0, because a resistor of zero is singular
+.param bond=1
 vsupply vdd_source 0 {vdd}
-rsupply vdd_source vdd_bond 0.3
-lsupply vdd_bond vdd 1n
-lground vss 0 0.1n
+rsupply vdd_source vdd_bond 0.3 scale={max(bond, 1e-9)}
+lsupply vdd_bond vdd 1n scale={bond}
+lground vss 0 0.1n scale={bond}
 
 vlop lop_source vss 0.5
 vlon lon_source vss 0.5

@@ -37,7 +37,7 @@ LOG_ERRORS = re.compile(r"^\s*error\b|simulation\(s\) aborted|doAnalyses:|singul
                         re.IGNORECASE | re.MULTILINE)
 
 
-def run_deck(workdir, name, text):
+def run_deck(workdir, name, text, environment=None):
     """Writes NAME.sp into workdir, runs it in batch mode there and returns
     its log. Raises SimulationError when ngspice fails or logs an error."""
     deck = workdir / f"{name}.sp"
@@ -45,7 +45,7 @@ def run_deck(workdir, name, text):
     log = workdir / f"{name}.log"
     with log.open("w") as stream:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
-                                stdout=stream, stderr=subprocess.STDOUT).returncode
+                                stdout=stream, stderr=subprocess.STDOUT, env=environment).returncode
     output = log.read_text(errors="replace")
     if status != 0:
         raise SimulationError(f"ngspice exited with {status}, see {log}")

@@ -29,9 +29,10 @@ def run_post(module, run_dir, *arguments):
                           capture_output=True, text=True)
 
 
-def fake_ngspice(tmp_path, monkeypatch, script, netlist=""):
+def fake_ngspice(tmp_path, monkeypatch, script, netlist="", header="trim_header_tt.spice", seed=""):
     """An ngspice on PATH that runs script, and the environment of a command
-    bench with its run folder, header and netlist under tmp_path."""
+    bench with its run folder, header (a file of tests/cases) and netlist
+    under tmp_path. An empty seed is signoff's nominal run."""
     folder = tmp_path / "bin"
     folder.mkdir()
     program = folder / "ngspice"
@@ -40,10 +41,11 @@ def fake_ngspice(tmp_path, monkeypatch, script, netlist=""):
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
     run_dir = tmp_path / "run"
     run_dir.mkdir()
-    (tmp_path / "header.spice").write_text("")
+    (tmp_path / "header.spice").write_text((ROOT / "tests" / "cases" / header).read_text())
     (tmp_path / "cells.spice").write_text(netlist)
     monkeypatch.setenv("SIGNOFF_DIR", str(run_dir))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
     return run_dir
 
