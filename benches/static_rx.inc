@@ -7,6 +7,10 @@
 * figures of the samples that converged either way moved by less than 0.03%
 .options rshunt=1e12
 
+* gmin stepping fails on every operating point of rx_core with the bond in place, and source stepping
+* then converges, so gmin stepping is skipped. lna_ac at ss_cold gave the same data in 1.9 s against 5.4 s
+.options gminsteps=0
+
 * supply through the bond, or a stiff supply at the ip's pins at bond=0 (alterparam and reset).
 * bond enters as scale so that the bond's values stay literal: written as {0.3*bond}, a value
 * came out one ulp off and moved lna_ac in the fifth digit. rsupply keeps a billionth of its
