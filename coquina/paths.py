@@ -166,13 +166,6 @@ def pin(netlist, net):
     return {net}
 
 
-def single_net(nodes):
-    nets = {net_of(node) for node in nodes}
-    if len(nets) != 1:
-        raise DataError(f"nodes on {len(nets)} nets ({', '.join(sorted(nets))}), not one")
-    return nets.pop()
-
-
 # effective resistance
 
 def effective_resistance(resistors, first, second):
@@ -269,10 +262,13 @@ def lna_paths(netlist):
                       terminals(netlist, nmos, ("drain", "source"), tank, gate=gate)))
         paths.append((tank, "pin", "fixed cap top plate", pin(netlist, tank),
                       terminals(netlist, "cap_cmim", ("top",), tank, bottom=SUPPLIES)))
+    # a tank with caps to both supplies gets a return path to each
     for tank in ("lna_outp", "lna_outn"):
         plates = terminals(netlist, "cap_cmim", ("bottom",), SUPPLIES, top=tank)
-        supply = single_net(plates)
-        paths.append((supply, f"{tank} fixed cap bottom plate", "pin", plates, pin(netlist, supply)))
+        for supply in SUPPLIES:
+            returns = {node for node in plates if net_of(node) == supply}
+            if returns:
+                paths.append((supply, f"{tank} fixed cap bottom plate", "pin", returns, pin(netlist, supply)))
     return paths
 
 

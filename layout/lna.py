@@ -492,6 +492,15 @@ LOAD_LANDING = 2.4
 columns = {}
 
 
+def cap_stack(tank):
+    names = every("cap_cmim", tank, "vss") + every("cap_cmim", tank, "vdd")
+    return sum(size(name) + 2 * RULE["Mim_c"] for name in names) + (len(names) - 1) * WIDE_SPACE
+
+
+# both columns' trim rows on one grid, so that the bit lines joined under the block meet only their own bits
+FIRST_ROW = -max(cap_stack(tank) for tank in TANKS) - WIDE_SPACE - UNIT_CELL["height"]
+
+
 def tank_column(tank, sign):
     fixed = one("cap_cmim", tank, "vdd")
     members = every("lna_trim_unit", tank)
@@ -501,18 +510,28 @@ def tank_column(tank, sign):
     def at(offset):
         return sign * (HALF + offset)
 
-    cap = mim(top, size(fixed), at(FIXED_CAP), 0, "tl" if sign > 0 else "tr")
+    # caps to vss first at the pin, their bottom plates joined on metal5 to the block's vss plate
+    y = 0
+    returns = []
+    for name in every("cap_cmim", tank, "vss"):
+        extra = mim(top, size(name), at(FIXED_CAP), y, "tl" if sign > 0 else "tr")
+        draw(top, "Metal5", box(at(-1.0), extra["bottom"].bottom, at(FIXED_CAP), extra["bottom"].top))
+        returns.append(extra)
+        y = extra["bottom"].bottom - WIDE_SPACE
+
+    # fixed cap, its vdd strap carried up to the top edge on topmetal1 for the pin
+    cap = mim(top, size(fixed), at(FIXED_CAP), y, "tl" if sign > 0 else "tr")
     strap = bottom_strap(top, cap, "left" if sign > 0 else "right", STRAP_ROWS)
     decap = max(plates, key=lambda p: (sign * p.center().x, p.top))
-    draw(top, "TopMetal1", box(strap.left if sign > 0 else strap.right, strap.bottom,
-                               decap.right - 2.0 if sign > 0 else decap.left + 2.0, strap.top))
+    draw(top, "TopMetal1", box(strap.right if sign > 0 else strap.left, strap.bottom,
+                               decap.right - 2.0 if sign > 0 else decap.left + 2.0, 0))
 
     # trim rows
     unit = UNIT_CELL
     pitch = unit["height"] + TAP + 0.3
-    first = cap["bottom"].bottom - WIDE_SPACE - unit["height"]
+    first = FIRST_ROW
     outer = UNITS + SLOTS * unit["width"]
-    tops = [cap["top"]]
+    tops = [cap["top"]] + [extra["top"] for extra in returns]
     row_y = []
     for r, line in enumerate(rows):
         y = first - r * pitch
@@ -557,7 +576,7 @@ def tank_column(tank, sign):
     bottom = min(bottom, landing.bottom)
 
     # tank sheet
-    width = max(outer, FIXED_CAP + cap["bottom"].width())
+    width = max([outer] + [FIXED_CAP + plate["bottom"].width() for plate in [cap] + returns])
     sheet = box(at(FIXED_CAP), bottom, at(width), 0)
     columns[tank] = {"strap": strap, "sheet": sheet, "stripes": plane(top, sheet, tops), "rows": row_y,
                      "width": width, "units_outer": outer}
@@ -596,7 +615,9 @@ def feed(device):
     for part in device["frame"]:
         draw(top, "Metal5", part)
         field(top, "Via4", part)
-        cuts(top, "TopVia1", part.enlarged(-RULE["TV1_c"], -RULE["TV1_c"]), RULE["TV1_b"])
+        inner = part.enlarged(-RULE["TV1_c"], -RULE["TV1_c"])
+        cuts(top, "TopVia1", box(inner.left, inner.bottom, inner.right, min(inner.top, area.top - margin)),
+             RULE["TV1_b"])
     return draw(top, "TopMetal1", box(area.left - margin, area.bottom - margin, area.right + margin, area.top))
 
 
@@ -682,7 +703,7 @@ draw(top, "TopMetal2", box(middle - SPINE / 2, landings["lna_outp"].bottom,
                            middle + SPINE / 2, sheet.bottom + 3.0))
 draw(top, "TopMetal2", box(sheet.right - 3.0, sheet.bottom, middle + SPINE / 2, sheet.bottom + 3.0))
 sheet, middle, width = columns["lna_outn"]["sheet"], landings["lna_outn"].center().x, SPINE * RATIO
-turn = block_bottom + 24.0
+turn = max(block_bottom + 24.0, sheet.bottom + width + 3.0)
 draw(top, "TopMetal2", box(middle - width / 2, landings["lna_outn"].bottom, middle + width / 2, turn))
 draw(top, "TopMetal2", box(middle - width / 2, turn - width, sheet.left + 1.0, turn))
 
@@ -775,7 +796,8 @@ draw(top, "Metal2", box(m3["right"] - 0.5, diode_pad.bottom, diode_pad.right, di
 foot = box(cg3["bottom"].right - 4.0, cg3["bottom"].top - 1.0, cg3["bottom"].right, block_bottom + 8.0)
 draw(top, "Metal5", foot)
 draw(top, "Metal5", box(foot.left, foot.top - 4.0, -HALF + 1.0, foot.top))
-draw(top, "Metal5", box(HALF - 1.0, cg4["bottom"].top - 1.0, HALF + STACK[1] + 4.0, block_bottom + 1.0))
+draw(top, "Metal5", box(HALF - 1.0, min(cg4["bottom"].top - 1.0, block_bottom), HALF + STACK[1] + 4.0,
+                        max(cg4["bottom"].top, block_bottom + 1.0)))
 
 # trim bit buses joined under the block
 cg_rows = columns["lna_outp"]["rows"]

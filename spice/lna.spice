@@ -1,15 +1,15 @@
 * one trim unit, drawn alike in both arrays
 * the mim's top plate is the tank, so the bottom plate's wiring stays on the switched node
 .subckt lna_trim_unit tank bit vss
-xc tank node cap_cmim w=5.24u l=5.24u ; 41 fF
-xs node bit vss vss sg13_lv_nmos w=20u l=0.13u ng=2 ; 33 ohm on, q of 23 with its unit
+xc tank node cap_cmim w=5.7u l=5.7u ; 50 fF, sized so that the corners and crossings fit in codes 1 to 6
+xs node bit vss vss sg13_lv_nmos w=20u l=0.13u ng=2 ; 33 ohm on, q of 19 with its unit
 xr node vss vss rppd w=0.5u l=9.455u b=3 ; 20 kohm, holds an open switch's drain at 0 V
 .ends lna_trim_unit
 
 .subckt lna rfin lna_outp lna_outn ib_lna trim2 trim1 trim0 vdd vss
 
 * input gate bias
-xmb ib_lna ib_lna vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ; one finger near those of m1 and m2, which run 8.5 and 41 times its current
+xmb ib_lna ib_lna vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ; one finger near those of m1 and m2, which run 9.6 and 41 times its current
 xrg1 ib_lna g1 vss rppd w=0.5u l=15u ; 7.8 kohm, 8 ns with cc
 xrg2 ib_lna g2 vss rppd w=0.5u l=4u ; 2.2 kohm, 10 ns with cin and the gate of m2
 
@@ -22,7 +22,7 @@ xrg4 vdd g4 vss rppd w=0.5u l=4u
 xcg4 g4 vss cap_cmim w=36u l=36u ; 2 pF, 15 times the gate of m4
 
 * common-gate path
-xm1 x1 g1 rfin vss sg13_lv_nmos w=42.5u l=0.13u ng=10 ; 0.8 mA, gm (1 + A) near 1/50 ohm with the loss of ls
+xm1 x1 g1 rfin vss sg13_lv_nmos w=48u l=0.13u ng=10 ; 0.9 mA, its signal current half that of the cs path, so no tank resistor makes up the balance
 xm3 lna_outp g3 x1 vss sg13_lv_nmos w=20u l=0.13u ng=4 ; small, to keep x1 light
 
 * common-source path
@@ -35,21 +35,27 @@ xcc g1 x2 cap_cmim w=25.5u l=25.5u ; 1 pF, 18 times the gate of m1
 
 * supply decoupling beside each tank pin
 * the bond's 1 nH is 31 ohm at 5 GHz, so the tanks' cascode current closes on chip
-xcdp1 vdd vss cap_cmim w=52u l=52u ; 4 pF
-xcdp2 vdd vss cap_cmim w=52u l=52u
-xcdn1 vdd vss cap_cmim w=52u l=52u
-xcdn2 vdd vss cap_cmim w=52u l=52u
+* the bond's common term on the tanks scales with the supply impedance at 5 GHz, so the decoupling is 32 pF
+xcdp1 vdd vss cap_cmim w=73.54u l=73.54u ; 8 pF, near the kit's largest mim of 75 um
+xcdp2 vdd vss cap_cmim w=73.54u l=73.54u
+xcdn1 vdd vss cap_cmim w=73.54u l=73.54u
+xcdn2 vdd vss cap_cmim w=73.54u l=73.54u
 
-* tank loss and balance
-* the two resistors set the balance of the tank amplitudes with the bond and the decoupling in place
-xrlp vdd lna_outp vss rppd w=1u l=40u ; 10 kohm
+* tank loss
+* the cg resistor is the cs one at half the width, so the two tanks' loaded q match and the resistor corner moves both alike
+xrlp vdd lna_outp vss rppd w=1u l=10u ; 2.6 kohm, xrln at half the width
 xrln vdd lna_outn vss rppd w=2u l=10u ; 1.3 kohm
 
 * the fixed caps sit across the inductors, so that their circulating current stays off the supply.
 * returned to vss, the cs tank's current, twice the cg tank's and opposite, leaves one tank's worth
 * in the decoupling, and that costs several dB of balance.
-xcfp lna_outp vdd cap_cmim w=19.51u l=19.51u ; 0.57 pF, sets both tanks at 5.0 GHz at code 3 on the extracted core inside rx_core
-xcfn lna_outn vdd cap_cmim w=29.19u l=29.19u ; 1.27 pF, each tank centred on its own
+xcfp lna_outp vdd cap_cmim w=13.1u l=13.1u ; 0.26 pF, with xcxp the cg tank's fixed capacitance
+xcfn lna_outn vdd cap_cmim w=28.3u l=28.3u ; 1.21 pF, the cs tank's fixed capacitance
+
+* the cs trim array returns twice the cg array's capacitance to vss, so part of the cg tank's fixed capacitance
+* goes to vss too, which evens the two tanks' vss-referenced capacitance at mid code and keeps the bond's common
+* term off the balance
+xcxp lna_outp vss cap_cmim w=15.25u l=15.25u ; 350 fF, no twin on the cs tank
 
 * cg trim array, bit k is 2^k units
 xtp0 lna_outp trim0 vss lna_trim_unit

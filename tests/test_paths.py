@@ -85,6 +85,17 @@ def test_lna_paths(lna):
         assert row[3] == pytest.approx(expected[3], rel=1e-9), row[:3]
 
 
+def test_tank_with_caps_to_both_supplies():
+    netlist = paths.read_netlist(CASES / "paths_lna_both_supplies.spice")
+    found = {(net, start, end): resistance(netlist, first, second)
+             for net, start, end, first, second in paths.lna_paths(netlist)}
+    assert found[("lna_outp", "pin", "fixed cap top plate")] == pytest.approx(1 / 3, rel=1e-9)
+    assert found[("vdd", "lna_outp fixed cap bottom plate", "pin")] == pytest.approx(2.0, rel=1e-9)
+    assert found[("vss", "lna_outp fixed cap bottom plate", "pin")] == pytest.approx(4.0, rel=1e-9)
+    assert found[("vdd", "lna_outn fixed cap bottom plate", "pin")] == pytest.approx(6.0, rel=1e-9)
+    assert len(found) == len(EXPECTED) + 1
+
+
 def test_dummy_and_trim_switch_are_not_picked(lna):
     assert paths.terminals(lna, "sg13_lv_nmos", ("drain", "source"), "rfin", gate="g1") == {"rfin__s1", "rfin__s2"}
     assert paths.terminals(lna, "cap_cmim", ("top",), "lna_outp", bottom=paths.SUPPLIES) == {"lna_outp__c"}
