@@ -49,13 +49,13 @@ xrln vdd lna_outn vss rppd w=2u l=10u ; 1.3 kohm
 * the fixed caps sit across the inductors, so that their circulating current stays off the supply.
 * returned to vss, the cs tank's current, twice the cg tank's and opposite, leaves one tank's worth
 * in the decoupling, and that costs several dB of balance.
-xcfp lna_outp vdd cap_cmim w=12.95u l=12.95u ; 0.26 pF, with xcxp the cg tank's fixed capacitance
-xcfn lna_outn vdd cap_cmim w=28.36u l=28.36u ; 1.21 pF, the cs tank's fixed capacitance
+xcfp lna_outp vdd cap_cmim w=12.95u l=12.95u ; 0.25 pF, with xcxp puts the cg tank at 5.0 GHz at code 3 on the extracted core, 0.3% above the cs tank to centre the phase
+xcfn lna_outn vdd cap_cmim w=28.36u l=28.36u ; 1.21 pF, puts the cs tank at 5.0 GHz at code 3 on the extracted core
 
 * the cs trim array returns twice the cg array's capacitance to vss, so part of the cg tank's fixed capacitance
 * goes to vss too, which evens the two tanks' vss-referenced capacitance at mid code and keeps the bond's common
 * term off the balance
-xcxp lna_outp vss cap_cmim w=14.2u l=14.2u ; 300 fF, no twin on the cs tank
+xcxp lna_outp vss cap_cmim w=14.2u l=14.2u ; 305 fF, no twin on the cs tank
 
 * cg trim array, bit k is 2^k units
 xtp0 lna_outp trim0 vss lna_trim_unit
