@@ -678,7 +678,9 @@ for device, cap in ((m1, cc), (m2, cin), (m3, cg3)):
     area = feed(device)
     low, high = max(area.bottom, cap["top"].bottom + 0.5), min(area.top, cap["top"].top - 0.5)
     draw(top, "TopMetal1", box(cap["top"].center().x, low, area.center().x, high))
-cg4 = mim(top, size(cg4_name), x_right, columns["lna_outn"]["sheet"].bottom - WIDE_SPACE, "tr")
+# cg4 keeps the topmetal1 spacing from the block's vdd column, however narrow the cs column
+cg4_right = max(x_right, HALF + WIDE_SPACE + RULE["TM1_b"] + plate(cg4_name))
+cg4 = mim(top, size(cg4_name), cg4_right, columns["lna_outn"]["sheet"].bottom - WIDE_SPACE, "tr")
 area = feed(m4)
 patch = box(area.left + 2.0, area.bottom + RULE["TV2_c"], area.right, area.top - 0.3)
 riser = box(area.right + 1.5, patch.bottom, area.right + 4.5, block_bottom + 4.0)

@@ -43,8 +43,8 @@ xcdn2 vdd vss cap_cmim w=73.54u l=73.54u
 
 * tank loss
 * the cg resistor is the cs one at half the width, so the two tanks' loaded q match and the resistor corner moves both alike
-xrlp vdd lna_outp vss rppd w=1u l=10u ; 2.6 kohm, xrln at half the width
-xrln vdd lna_outn vss rppd w=2u l=10u ; 1.3 kohm
+xrlp vdd lna_outp vss rppd w=0.5u l=10u ; 5.2 kohm, xrln at half the width
+xrln vdd lna_outn vss rppd w=1u l=10u ; 2.6 kohm, as light as the balance allows, because the tank resistors' noise is not cancelled
 
 * the fixed caps sit across the inductors, so that their circulating current stays off the supply.
 * returned to vss, the cs tank's current, twice the cg tank's and opposite, leaves one tank's worth
