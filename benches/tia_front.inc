@@ -2,6 +2,10 @@
 * held on, as the gm stage sees the running quad, and the baseband stage across the outputs
 .subckt tia_front if_p if_n outp outn vcm ib_tia vdd_source vdd vss
 
+* the esd diodes on rfin stall tia_start's power-up with a timestep too small unless every node has a
+* 1e12 ohm shunt, as in the static benches. tia_start at tt took 16 s with it and had not finished in 15 min without
+.options rshunt=1e12
+
 * supply through the bond
 rsupply vdd_source vdd_bond 0.3
 lsupply vdd_bond vdd 1n
