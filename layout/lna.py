@@ -597,6 +597,7 @@ VSS_COLUMN = 5.0
 DROP = 0.6
 SPINE = 2.4
 SPINE_LANDING = 2.2
+JUMP_LANDING = 3.0
 
 
 def footprint(name):
@@ -674,10 +675,22 @@ cg3 = mim(top, size(cg3_name), x_left, route_top + WIDE_SPACE, "bl")
 
 # gate feeds
 # cg4's goes round the input cap on topmetal2, since crossing it would load the cs gate
-for device, cap in ((m1, cc), (m2, cin), (m3, cg3)):
+for device, cap in ((m1, cc), (m2, cin)):
     area = feed(device)
     low, high = max(area.bottom, cap["top"].bottom + 0.5), min(area.top, cap["top"].top - 0.5)
     draw(top, "TopMetal1", box(cap["top"].center().x, low, area.center().x, high))
+
+# m3's feed reaches cg3's plate only through a topmetal2 jump, which is etched last, so the cumulative antenna
+# ratio up to topmetal1 counts the feed without the plate, which alone is 220 times m3's gate area against 200
+# a kit dantenna would clear it too, but its model stalls ngspice's power-up transient at 85 C
+area, cg3_plate = feed(m3), cg3["top"]
+if area.left - cg3_plate.right < RULE["TM1_b"]:
+    raise ValueError(f"m3's gate feed is {area.left - cg3_plate.right:.2f} um from cg3's plate on topmetal1")
+low, high = max(area.bottom, cg3_plate.bottom + 0.5), min(area.top, cg3_plate.top - 0.5)
+jump = draw(top, "TopMetal2", box(cg3_plate.right - JUMP_LANDING, low, area.left + JUMP_LANDING, high))
+field(top, "TopVia2", jump & cg3_plate)
+field(top, "TopVia2", jump & area)
+
 # cg4 keeps the topmetal1 spacing from the block's vdd column, however narrow the cs column
 cg4_right = max(x_right, HALF + WIDE_SPACE + RULE["TM1_b"] + plate(cg4_name))
 cg4 = mim(top, size(cg4_name), cg4_right, columns["lna_outn"]["sheet"].bottom - WIDE_SPACE, "tr")
@@ -781,18 +794,6 @@ for name, device in (("xm3", m3), ("xm4", m4)):
     draw(top, "Metal3", box(gate_pad.left, device["rows"]["top"][1] - 0.5, gate_pad.right, gate_pad.top))
     draw(top, "Metal3", box(device["right"] - RISER, device["rows"]["top"][1] - 0.5,
                             gate_pad.right, device["rows"]["top"][1]))
-
-# antenna diode on g3, beside m3's right riser
-# cg3's topmetal1 plate is 259 times m3's gate area against 200, and the rule is cumulative, so no jump down clears it
-# the pcell's metal1 ends flush with its contacts, so it gets the enclosure that M1.c1 asks for
-diode_name = one("dantenna", g3)
-diode = pcell("dantenna", w=size(diode_name), l=size(diode_name, "l"))
-diode_body = shapes(diode, "Activ")[0]
-where = db.DTrans(m3["right"] + 1.0 - diode_body.left, m3["active"].center().y - diode_body.center().y)
-place(top, diode, where)
-diode_pad = draw(top, "Metal1", shapes(diode, "Metal1", where)[0].enlarged(RULE["M1_c1"], RULE["M1_c1"]))
-spot(top, "Via1", diode_pad.center().x, diode_pad.center().y)
-draw(top, "Metal2", box(m3["right"] - 0.5, diode_pad.bottom, diode_pad.right, diode_pad.top))
 
 # cascode gate caps into the block
 foot = box(cg3["bottom"].right - 4.0, cg3["bottom"].top - 1.0, cg3["bottom"].right, block_bottom + 8.0)

@@ -16,8 +16,7 @@ xrg2 ib_lna g2 vss rppd w=0.5u l=4u ; 2.2 kohm, 10 ns with cin and the gate of m
 * cascode gates at vdd
 * a replica stack for a lower cascode bias has no headroom under a pmos source at 1.08 V
 xrg3 vdd g3 vss rppd w=0.5u l=4u ; supply filter
-xcg3 g3 vss cap_cmim w=25u l=25u ; 0.95 pF, 36 times the gate of m3
-xdg3 vss g3 dantenna w=0.78u l=0.78u ; kit's default, cg3's plate alone is 259 times the gate area of m3, over the antenna limit of 200
+xcg3 g3 vss cap_cmim w=25u l=25u ; 0.95 pF, 36 times the gate of m3, its plate joined to g3 by a jump up to topmetal2 for the antenna rule, because the kit's dantenna model stalls the power-up transient at 85 C
 xrg4 vdd g4 vss rppd w=0.5u l=4u
 xcg4 g4 vss cap_cmim w=36u l=36u ; 2 pF, 15 times the gate of m4
 
