@@ -5,9 +5,9 @@ coquina-rx is the I-channel receive front end of a 5 GHz WLAN radio, delivered a
 
 The LNA is a common-gate/common-source balun. The common-gate device sets the 50 ohm match and drives one tank, and the common-source device drives the other in antiphase. The channel noise of the common-gate device reaches both tanks in phase and cancels at the differential output. A capacitor from the common-source device's drain to the common-gate device's gate boosts the common-gate transconductance by 1 + A, where A is the gain from the input to that drain, so the match is met with less current in the common-gate device. The current saved goes to the common-source device, whose tank has half the impedance of the other (half the inductance, twice the capacitance and twice the trim array), which keeps the two outputs balanced and lowers its own noise contribution. On the schematic at tt, the common-gate device contributes 0.68% of the LNA output noise and the common-source device 24.2% (``make noise-parts`` on a copy of the tree at commit 622d19c).
 
-The tanks' fixed capacitors sit across their inductors, from each tank to vdd, so that the circulating current of the tanks stays off the supply, and 16 pF of cap_cmim between vdd and vss beside the tank pins carries what returns through it. A 10 kohm rppd across the common-gate tank and a 1.3 kohm rppd across the common-source tank even the two tanks' loaded Q and set the balance of their amplitudes with the supply bond of the table below in place. Every figure assumes that bond, 1 nH and 0.3 ohm in vdd and 0.1 nH in vss, and a bond with less inductance or more decoupling off the chip only helps.
+The tanks' fixed capacitors sit across their inductors, from each tank to vdd, so that the circulating current of the tanks stays off the supply, and 32 pF of cap_cmim between vdd and vss beside the tank pins carries what returns through it. The common-gate device runs half the common-source device's signal current, a 5.2 kohm rppd across the common-gate tank is the 2.6 kohm rppd across the common-source tank scaled by two, and 305 fF of the common-gate tank's capacitance returns to vss, which evens the two tanks' currents into vss at mid code. The tanks are therefore balanced on their own, and a stiff supply and the bond below read alike within about 0.4 dB. Every figure assumes that bond, 1 nH and 0.3 ohm in vdd and 0.1 nH in vss, and a bond with less inductance or more decoupling off the chip only helps.
 
-Each tank carries a 3-bit switched cap_cmim array built from one unit cell, seven units on the common-gate tank and fourteen on the common-source tank. One code on trim2 to trim0 sets both arrays, and capacitance rises with the code. The conversion gain is specified at the default code 3, so an untrimmed part meets it. The trim search measures the LNA gain at 4.9, 5.0 and 5.1 GHz for every code and keeps the flattest. On the extracted core, after the tank caps were enlarged, it picks code 3 at tt, code 1 at ss_hot and ss_cold and code 6 at ff_cold, which leaves one spare code at each end of the range at every sign-off corner. At the ss_bcs crossing it picks code 7, with no spare code above.
+Each tank carries a 3-bit switched cap_cmim array built from one unit cell of 50 fF, seven units on the common-gate tank and fourteen on the common-source tank. One code on trim2 to trim0 sets both arrays, and capacitance rises with the code. The conversion gain is specified at the default code 3, so an untrimmed part meets it. The trim search measures the LNA gain at 4.9, 5.0 and 5.1 GHz for every code and keeps the flattest, and it judges the balun balance at the code it picks across the band on the bond and on a stiff supply. On the extracted core it picks code 3 at tt, code 1 at ss_hot and ss_cold and code 6 at ff_cold, and code 1 or 6 at each of the four crossings, so codes 0 and 7 stay spare at every corner (design notes, section Protected port and balanced tanks).
 
 The gm stage is a differential common-source pair, AC-coupled from the tanks and to the quad, at 2.1 mA a side. The quad's four NMOS switches take the LO through coupling capacitors, and their gate bias comes from a diode-connected replica of a switch, so that both switches of a pair are off near each LO crossing. The transimpedance amplifier has a PMOS input pair, 880 ohm and 8.6 pF of feedback on each side for a pole near 20 MHz, a 2 pF shunt capacitor at each input that absorbs the current at the LO rate, and resistive common-mode feedback that holds its inputs, its outputs and the quad's terminals at vcm.
 
@@ -117,6 +117,28 @@ Every row is judged at the four corners below unless it names fewer. The corner 
 The whole receiver draws 14.83 mA at tt, 12.93 mA at ss_hot, 12.37 mA at ss_cold and 16.96 mA at ff_cold (chain).
 
 The shortest testbench of each block was also run once, outside sign-off, at four crossings of the ranges: ss_cold_high (ss and wcs passives at 1.32 V and -40 C), ff_hot_low (ff and bcs passives at 1.08 V and 85 C), ss_bcs (ss and bcs passives at 1.08 V and 85 C) and ff_wcs (ff and wcs passives at 1.32 V and -40 C), on the tree of commit 9091250 before the tank caps were enlarged. Every row that these testbenches measure was met there, the balun rows without mismatch. The stretch gain of 30 dB, which is set at tt alone, read 29.80 dB at ss_bcs, where the balun gain error before mismatch is 0.69 dB. vcm read 0.238 V at ss_bcs and 0.330 V at ff_wcs, outside its 0.25 to 0.31 V window, while the transimpedance amplifier kept 60 and 189 mV of headroom there. The design notes (section Real supply and the redrawn core) give every figure.
+
+Antenna port and integration
+----------------------------
+
+rfin carries the kit's diodevdd_2kv and diodevss_2kv, in the leaf cell rf_esd beside the source inductor, which steer a discharge on rfin into vdd or from vss. The kit names the pair for 2 kV HBM. The IP holds no clamp between vdd and vss, because the kit's gate-grounded nmoscl clamps conduct only after a snapback that their models leave out. The discharge path from vdd to vss is therefore the SoC's RC-triggered supply clamp, a condition of integration. The port's protection level was not simulated, since the kit's diode and clamp models hold no breakdown path that a testbench could show. rf_esd stays a schematic, because signoff's LVS does not take the kit's ESD devices.
+
+Every figure assumes an 80 by 80 um RF pad on TopMetal2 alone, 30.7 fF to substrate from the kit's extraction values, and 30 fF of wire on rfin, with the diodes' 55 fF at the operating point. A pad stacked down to lower metals adds several times that capacitance and detunes the input match, which the 2.5 nH source inductor is centred for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition of integration
+     - Value
+   * - Supply clamp
+     - RC-triggered clamp between vdd and vss in the SoC's pad ring, rated for the discharge that the diodes pass into vdd
+   * - RF pad
+     - 80 by 80 um on TopMetal2 alone, no lower metal under it
+   * - Supply bond
+     - 1 nH and 0.3 ohm in vdd, 0.1 nH in vss, or less
+   * - Inductors
+     - Ls 2.5 nH, Lp 1.05 nH and Ln 0.525 nH, each with a Q of at least 10 at 5 GHz, beside the core
 
 Figures
 -------

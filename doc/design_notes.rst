@@ -648,3 +648,113 @@ Crossings
 
 CI time
    ``.ci/run`` on a clean clone at commit 9091250 with an empty HOME took 23 min 40 s of wall time with -j 8 and ended SIGNOFF PASS on both configurations. The chain at -j 2 under ``make rc-chain`` and the crossings held three to four of the cores during most of it, so the time alone would be shorter. Its spec check of signoff/coquina_rx.toml took 726 s and its fault runs 598 s. The first clean-clone run, at commit f266d6c, took 27 min 49 s beside ``make rc`` and lost 3 of the 80 lna_ac runs (note above).
+
+Protected port and balanced tanks
+---------------------------------
+
+rfin now carries the kit's diodevdd_2kv and diodevss_2kv (the leaf cell rf_esd, instanced in rx_core beside Ls) and an 80 by 80 um RF pad on TopMetal2 alone. The pad's capacitance comes from Magic's extraction values for TopMetal2 over substrate, 3.233 aF/um2 of area and 31.175 aF/um of perimeter, which give 20.7 fF and 10.0 fF, 30.7 fF in all, placed as a cparasitic beside the 30 fF wire load in every testbench that holds the port. The diodes read 22 and 33 fF at the operating point. Unless a note names another run, figures are from ``signoff sim`` of the named testbench on the extracted core, without mismatch.
+
+Input match detuned by the port
+   The diodes and the pad add 86 fF to rfin, on an input that was already capacitive. With Ls still 3.3 nH the worst S11 over the codes moved from -18.16 to -14.45 dB at tt and from -15.92 to -13.25 dB at ss_hot (lna_sp), lna_match from -19.52 to -14.23 dB at tt, and the LNA noise figure from 3.428 to 3.490 dB at tt (trees of commits 41ba638 and 434cbdb, the latter with Ls set back to 3.3 nH). Ls is now 2.5 nH. A full tune at 2.0 nH reads -28.8 dB at tt but a noise figure of 3.54 dB, because the inductor's parallel loss at a Q of 10 falls to about 630 ohm, while from 2.5 to 3.3 nH the noise figure stays within 3.483 to 3.490 dB. With 2.5 nH the worst S11 was -16.6 dB (ss_hot) in rx_core and -16.8 dB (ss_hot) for the core alone, before the tanks below were rebalanced. Resizing M1 for the match moved the balance and did not lower the noise (50 um: 3.494 dB, 35 um: 3.488 dB), and a 60 um Cin could not be drawn.
+
+Antenna rule on the CG cascode gate
+   The kit's antenna deck (``make antenna``) reported Ant.b_TopMetal1 and Ant.b_TopMetal2 on M3's four gates: net g3 carries cg3's TopMetal1 plate (259 times the gate area) and no diffusion, and the cumulative ratio from Metal1 to TopMetal1 was 316 against 200. A kit dantenna of the default 0.78 by 0.78 um on g3 cleared it and moved no RF figure by more than 0.0001 dB. The diode was later replaced by a jump up to TopMetal2 (next note).
+
+Antenna diode model stalls the power-up transient
+   With the dantenna in the core, tia_start's power-up ramp at ss_hot had not finished after 15 minutes, while the same testbench on the tree before the diode took 22 s. On a scratch copy of the deck the stall sits between 70 and 90 ns of the ramp, at about 80 mV of supply. Replacing the dantenna by its three diodes one at a time showed the area diode alone to stall it, and removing either its 700 ns transit time or its soft breakdown from a scratch copy of the model let the whole ramp run in 2 s, so the stall is the model's numerics and not the circuit. A maximum step of 15 or 20 ns also got through while 5 and 10 ns did not, which is too fragile to rely on. g3 now reaches cg3's plate through TopMetal2 alone, a strap with three TopVia2 cuts at each end, so that at TopMetal1's etch the gates see only their own feed, and the core carries no antenna diode. From a scratch copy of the kit's deck that prints every gate's figures, M3's cumulative ratio is 56.8 up to Metal5, 85.7 with its TopMetal1 island and 113.3 with the TopMetal2 strap, against 200, and tia_start at ss_hot runs in 17 s. The planted case lna_antenna_mend draws g3's TopMetal1 straight across again, and ``make antenna`` reports Ant.b_TopMetal1 and Ant.b_TopMetal2 with a cumulative ratio of up to 315.9 (``signoff run signoff/lna.toml`` on the tree of commit 0cdc8e3). Magic's resistance extraction had also crashed (exit -11) on the diode, so ``make rc`` works again without it.
+
+Port diodes in the TIA testbenches
+   tia_front, the front end of tia_loop and tia_start, holds the port like rx_core. With the ESD diodes in it, tia_start's power-up at tt did not finish, and it ran in 16 s once every node had a 1e12 ohm shunt, as the static testbenches already have.
+
+Operating points without gmin stepping
+   Every operating point of rx_core on the bond fails dynamic and true gmin stepping before source stepping converges. The static testbenches now skip gmin stepping (``.options gminsteps=0`` in benches/static_rx.inc). lna_ac at ss_cold gave byte-identical data in 1.9 s against 5.4 s, and a mismatch sample of the trim search at ss_cold fell from 53 to about 20 s.
+
+Balance that held at one code and one package
+   The trim search now judges the balance at the code it picks, at 4.9, 5.0 and 5.1 GHz, on the bond and on a stiff supply (the bond's 0.3 ohm and 1 nH in vdd and 0.1 nH in vss scaled to nothing in the same run), with 20 mismatch samples at every corner. On the landed tanks, before the port, the worst sample read 1.61 dB at ss_cold and 6.33 degrees at ss_hot, always on the stiff supply at 4.9 GHz (``signoff sim signoff/coquina_rx.toml trim`` at the four corners on the tree of commit aa8a497, whose nominal balance at every code is in the table of that run). Scratch copies of the extracted netlist with elements added across the tanks, run at the four corners and the four crossings on both supplies, traced four causes.
+
+   * The CG tank resonated 1.0% above the CS tank on a stiff supply at every code, and the bond's common term had been hiding it.
+   * The CS current was 2.44 times the CG current against the 2 that n asks for, so the CS tank needed a 1.3 kohm resistor against 10 kohm on the CG tank to balance. Its resistor then set a larger share of its loss, and the resistor corner moved the two tanks apart by about 0.5 dB between ss and ff.
+   * The CS tank returns twice the CG tank's trim capacitance to vss, so the two tanks' supply currents leave about 11 mS per volt of tank swing in the decoupling, and the bond's impedance puts that back on both tanks as a common term. Moving capacitance of the CG tank from vdd to vss cancels the reactive part at mid code; doubling the decoupling halves the whole term.
+   * The phase of the CG current lagged the CS current's by about 5 degrees, which an offset of the CG tank's resonance had been covering at the cost of a gain slope across the band.
+
+   The fix: M1 from 42.5 to 48 um, which brings the CG current to half the CS current and its phase in line; the CG tank resistor at twice the CS tank's (5.2 and 2.6 kohm, so both tanks keep the same resistor share and the same loaded Q within 7%); 305 fF of the CG tank's capacitance returned to vss (xcxp) with xcfp cut to 0.25 pF; the decoupling doubled to 32 pF in four 73.5 um cap_cmim; and the fixed caps re-centred so that the CG tank sits 0.3% above the CS tank, which centres the phase. Halving both resistors' loss from the first 2.6 and 1.3 kohm moved the balance by less than 0.02 dB and lowered the LNA noise figure at tt from 3.515 to 3.478 dB, because the tank resistors' noise is not cancelled.
+
+   .. list-table:: Worst balance of the trim search's 20 samples at each corner, code it picks, 4.9 to 5.1 GHz, bond and stiff supply
+      :header-rows: 1
+
+      * - Tree
+        - tt
+        - ss_hot
+        - ss_cold
+        - ff_cold
+      * - landed tanks, no port (commit aa8a497)
+        - 1.36 dB, 6.07 deg
+        - 1.59 dB, 6.33 deg
+        - 1.61 dB, 5.80 deg
+        - 1.08 dB, 5.80 deg
+      * - rebalanced tanks with the port (commit 62591ac)
+        - 0.52 dB, 5.63 deg
+        - 0.65 dB, 5.40 deg
+        - 0.64 dB, 6.13 deg
+        - 0.78 dB, 6.48 deg
+
+   The second row is ``signoff sim signoff/coquina_rx.toml trim --corner tt,ss_hot,ss_cold,ff_cold -j 6`` on the tree of commit 62591ac. Its nominal runs picked codes 3, 1, 1 and 6; at ff_cold some samples picked code 5. The doubled decoupling and the rebalanced tanks raise the core to 47,313 um2 (``signoff run signoff/lna.toml``, lna.area_um2), from 29,668 um2, most of it the decoupling block and the columns it pushes out; there is empty area below the CG column and beside Cin that only a new floorplan would reclaim.
+
+Trim step for a spare code at each end
+   The trim unit's MIM went from 5.24 to 5.7 um (42 to 50 fF), which raises the step by about 20% (1.51% at ff_cold to 2.18% at ss_cold). On the tree of commit 62591ac the trim search picks code 3 at tt, code 1 at ss_hot, ss_cold, ss_cold_high and ff_wcs, and code 6 at ff_cold, ff_hot_low and ss_bcs (``signoff sim benches/oneoff.toml trim --corner ss_cold_high,ff_hot_low,ss_bcs,ff_wcs --samples 0``), so codes 0 and 7 stay spare at every corner and crossing. Before, the corners spanned 5.7 codes and ss_bcs picked code 7.
+
+Resistor sizes that the layout could not take
+   The CG resistor at 1 by 20 um put its landing 0.2 um from a Metal3 bit line (M3.b), and the pair at 0.5 by 10 and 1 by 10 um narrowed the CS column enough to bring cg4 within 1.19 um of the decoupling block's TopMetal1 (TM1.b). cg4 now keeps the TopMetal1 space from the block whatever the column's width, and the resistors are 0.5 by 10 um (CG) and 1 by 10 um (CS).
+
+Resistance of the rebalanced core
+   ``make rc`` on the tree of commit 0cdc8e3 extracted the lna cell with wire and via resistance and ran its testbenches beside the capacitance-only extraction, without mismatch, in 1 min 31 s. Every LNA row holds with resistance, and the LNA gain stays within 0.5 dB.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Corner
+        - Capacitance only
+        - With resistance
+      * - LNA gain, port to tanks (lna_ac)
+        - tt
+        - 18.70 dB
+        - 18.24 dB
+      * - LNA gain, port to tanks (lna_ac)
+        - ss_hot
+        - 14.94 dB
+        - 14.70 dB
+      * - balun gain and phase error, code 3, 5.0 GHz (lna_ac)
+        - tt
+        - 0.21 dB, 1.66 deg
+        - 0.37 dB, 0.57 deg
+      * - balun gain and phase error, code 3, 5.0 GHz (lna_ac)
+        - ss_hot
+        - 0.01 dB, 2.96 deg
+        - 0.23 dB, 2.29 deg
+      * - LNA noise figure (lna_noise)
+        - tt
+        - 3.48 dB
+        - 3.54 dB
+      * - LNA noise figure (lna_noise)
+        - ss_hot
+        - 4.53 dB
+        - 4.57 dB
+      * - S11 in rx_core, worst code (lna_sp)
+        - tt
+        - -18.62 dB
+        - -19.49 dB
+      * - S11 in rx_core, worst code (lna_sp)
+        - ss_hot
+        - -19.07 dB
+        - -19.42 dB
+      * - S11 of the core alone (lna_match)
+        - tt
+        - -18.98 dB
+        - -19.78 dB
+      * - S11 of the core alone (lna_match)
+        - ss_hot
+        - -19.32 dB
+        - -19.69 dB
+
+   The path resistances of the RF nets are those of the redraw within 0.1 ohm (rfin to the M1 sources 1.85 ohm, lna_outp to the M3 drains 4.19 ohm, lna_outn to the M4 drains 1.41 ohm), and the new vss cap's bottom plate reaches the vss pin through 0.49 ohm, against its 104 ohm of reactance at 5 GHz. The LNA noise figure at tt reads 3.54 dB with resistance, above the 3.5 dB stretch, which is judged on the capacitance-only extraction like every row. The chain with resistance (``make rc-chain``) was not run again.

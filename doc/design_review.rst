@@ -293,3 +293,58 @@ The plan's sections for the Q channel, the low-gain mode and the drawn back end 
      - CI time
      - The chain becomes a command bench with the model's gain blocks, iq runs its samples at two corners in CI, and chain_lg at three.
      - Taken with the Q channel and the low-gain mode (CI wall time at -j 8).
+
+Review of the redrawn core and of the plan for the port
+-------------------------------------------------------
+
+The redrawn core, its decoupling and the testbench supply were read against the specification, with the kit's antenna deck run on the core's GDS and copies of the lna_sp, lna_noise and lna_ac testbenches run at tt, ss_cold and ff_cold on the extracted core. The plan for the port was then read against the landed testbenches and signoff's documentation, with the kit's ESD, clamp, bondpad and IO netlists. Each finding below is taken in the core with the protected port.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R45
+     - rfin is M1's source and reaches M2's gate through Cin, and nothing clamps it, so a 2 kV HBM pulse puts about 13 V across the 1.2 V oxides. With the kit's two diodes and 40 fF of pad on rfin the worst S11 read -14.1 dB against -18.2 dB at tt.
+     - the port dies on a discharge, S11 and noise optimistic
+     - The leaf cell rf_esd holds the kit's diodevdd_2kv and diodevss_2kv on rfin, an 80 by 80 um TopMetal2 pad (30.7 fF from the kit's extraction values) sits on rfin beside the wire load in every testbench that holds the port, and Ls moves from 3.3 to 2.5 nH.
+     - s11 (lna_sp) and lna_match at every corner, and lna_noise_figure_stretch at tt, all with rf_esd and the pad in place. S11 and the LNA noise figure with and without rf_esd are in the design notes (section Protected port and balanced tanks).
+   * - R46
+     - M3's four gates hang on cg3's TopMetal1 plate with no diffusion on g3, and the kit's antenna deck reports Ant.b_TopMetal1 and Ant.b_TopMetal2 there (a cumulative ratio of 316 against 200). signoff's drc leaves the antenna rules out.
+     - the foundry's check refuses the GDS
+     - g3 reaches cg3's plate through a jump up to TopMetal2, so that the gates are off the plate while TopMetal1 is etched (a kit dantenna cleared the rule too, but its model stalls ngspice's power-up transient at 85 C), and ``make antenna`` runs the kit's antenna deck on every drawn cell and fails on any violation or a missing report.
+     - ``make antenna`` in ``make test``, and the pending row antenna, whose reason starts with 'tool:'.
+   * - R47
+     - The tank resistors had been fitted at code 3 against the bond's common term, so the balance held at one code and one package: 0.84 dB at code 0 at tt, and 0.73 dB at 5.0 GHz and 1.18 dB at 4.9 GHz at tt on a stiff supply.
+     - balance near 1 dB at a trimmed code or on a stiff supply
+     - The CG device's current raised to half the CS device's, the CG tank resistor made the CS tank's scaled by n, 350 fF of the CG tank's capacitance returned to vss, and the decoupling doubled to 32 pF (design notes, section Protected port and balanced tanks).
+     - Project rows balun_trimmed_gain and balun_trimmed_phase at every corner with 20 samples, from the trim search.
+   * - R48
+     - The plan put rf_esd in rx, while every static testbench, the trim search and the model instance rx_core, and lna_match the LNA alone, so every row said to cover R45 would have run without the diodes.
+     - every port row judged without the diodes
+     - rf_esd is instanced in rx_core beside Ls, lna_match and the TIA testbenches' front end hold the same port, and rf_esd is a leaf cell of the receiver's configuration alone, kept out of the LNA core's.
+     - s11, lna_match, lna_noise and the trim search, each with the diodes in its netlist.
+   * - R49
+     - The new balance rows could judge the stiff supply at 5.0 GHz and code 3 alone, and the band edges on the bond alone, and so pass on the tanks that R47 found faulty.
+     - the balance fault unseen
+     - The trim search judges the code that it picks at 4.9, 5.0 and 5.1 GHz on the bond and on a stiff supply in one run, with 20 mismatch samples at every corner.
+     - balun_trimmed_gain and balun_trimmed_phase, with their tests in tests/test_trim.py.
+   * - R50
+     - A jump down cannot clear a cumulative rule, build/venv's python3 has no klayout module, a project test that plants the fault would repeat signoff's own fault runner, and a pending row keyed lna:antenna would stop signoff.
+     - make test never green, or the check duplicated
+     - A jump up to TopMetal2, ``make antenna`` run with a python3 from outside build/venv after checking that it imports klayout.db, the planted case as a [[fault]] with a command, and the project's own pending key antenna.
+     - The fault lna_antenna_mend in signoff/lna.toml, which draws g3's TopMetal1 straight across and is caught by ``make antenna`` (it prints Ant.b_TopMetal1).
+   * - R51
+     - A positive zap from rfin to vss runs through diodevdd_2kv into vdd, and the kit's nmoscl clamps conduct only after a snapback that their models leave out, so no testbench can show the protection level.
+     - a protection claim without a discharge path
+     - rf_esd holds the two diodes alone, and the datasheet states the SoC's RC-triggered supply clamp as a condition of integration and says that the protection level was not simulated.
+     - The datasheet's section on the antenna port. No simulation can cover it with the kit's models.
+   * - R52
+     - lna_noise reads 4.50 dB at ss_hot against the 3.5 dB stretch, which is set at tt.
+     - current spent on a goal set at tt alone
+     - The stretch is kept at tt, and noise_figure holds at every corner.
+     - lna_noise_figure_stretch at tt and noise_figure.

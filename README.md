@@ -17,7 +17,7 @@ Every circuit is a hand-written SPICE subcircuit in spice/ on the kit's sg13_lv 
 
 ## Results
 
-Figures from `make test` on a clean clone at commit 9091250, which ran `signoff run` on signoff/coquina_rx.toml and signoff/lna.toml, with an empty HOME, in 23 min 40 s with -j 8 while other runs shared the machine. Every bench feeds vdd through 0.3 ohm and 1 nH and vss through 0.1 nH, the bond that the IP assumes, and the IP carries 16 pF of its own decoupling. The LNA is simulated as the netlist extracted from its drawn layout in every bench that holds it, tia_loop and tia_start included, where it loads the TIA's supply. The other blocks are simulated as their schematics with estimated wire loads. The balun rows are the worst of 20 mismatch samples at each corner.
+Figures from `make test` on a clean clone at commit 9091250, which ran `signoff run` on signoff/coquina_rx.toml and signoff/lna.toml, with an empty HOME, in 23 min 40 s with -j 8 while other runs shared the machine. Every bench feeds vdd through 0.3 ohm and 1 nH and vss through 0.1 nH, the bond that the IP assumes, and the IP carries 32 pF of its own decoupling. The LNA is simulated as the netlist extracted from its drawn layout in every bench that holds it, tia_loop and tia_start included, where it loads the TIA's supply. The other blocks are simulated as their schematics with estimated wire loads. The balun rows are the worst of 20 mismatch samples at each corner.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
@@ -50,7 +50,7 @@ The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical a
 
 ![LNA core](doc/plots/lna_layout.png)
 
-layout/lna.py draws the lna cell from the kit's PCells, 178.8 by 165.9 um (29,668 um2 by `signoff run signoff/lna.toml`), reading every device size from spice/lna.spice. The 16 pF decoupling block sits at the top centre between the two tank columns, with lna_outp on the left and lna_outn on the right of the top edge, each beside a vdd pin and its fixed tank cap. The CS column is the CG column mirrored and doubled: both trim arrays are built from one unit cell (41 fF MIM, its switch and its hold-down resistor), seven units on the CG tank and fourteen on the CS tank, and the CS strap carries twice the cuts. The devices sit in one band along the bottom, each matched device with a shorted dummy finger at each end and its gate rows contacted along their length and fed from both ends, the mirror diode beside M2 on the same vss plane, and Cin over the rfin pin at the bottom edge. Via fields on every RF path are sized to their wires, and `make rc` shows the core with its wire and via resistance. `make layout` writes build/gds/lna.gds and `make layout-plot` redraws the picture above from it. M3's gate feed reaches the cascode gate cap's TopMetal1 plate, which alone is 220 times the gate area against the kit's antenna limit of 200, only through a TopMetal2 jump beside the gate. The kit's rule is cumulative and TopMetal2 is etched last, so the plate is not on the gate's net while TopMetal1 is etched. A kit antenna diode (dantenna) would also meet the rule, but its model stalls ngspice's power-up transient at 85 C. The netlist that `signoff extract signoff/lna.toml lna` writes holds 186 devices, one for each drawn finger, resistor and capacitor.
+layout/lna.py draws the lna cell from the kit's PCells, 226.4 by 209.0 um (47,313 um2 by `signoff run signoff/lna.toml`), reading every device size from spice/lna.spice. The 32 pF decoupling block of four 73.5 um MIMs sits at the top centre between the two tank columns, with lna_outp on the left and lna_outn on the right of the top edge, each beside a vdd pin and its fixed tank cap, and the CG tank's 305 fF cap to vss beside its fixed cap. The CS column is the CG column mirrored and doubled: both trim arrays are built from one unit cell (50 fF MIM, its switch and its hold-down resistor), seven units on the CG tank and fourteen on the CS tank, and the CS strap carries twice the cuts. The devices sit in one band along the bottom, each matched device with a shorted dummy finger at each end and its gate rows contacted along their length and fed from both ends, the mirror diode beside M2 on the same vss plane, and Cin over the rfin pin at the bottom edge. Via fields on every RF path are sized to their wires, and `make rc` shows the core with its wire and via resistance. `make layout` writes build/gds/lna.gds and `make layout-plot` redraws the picture above from it. M3's gate feed reaches the cascode gate cap's TopMetal1 plate, which alone is 220 times the gate area against the kit's antenna limit of 200, only through a TopMetal2 jump beside the gate. The kit's rule is cumulative and TopMetal2 is etched last, so the plate is not on the gate's net while TopMetal1 is etched. A kit antenna diode (dantenna) would also meet the rule, but its model stalls ngspice's power-up transient at 85 C. The netlist that `signoff extract signoff/lna.toml lna` writes holds 186 devices, one for each drawn finger, resistor and capacitor.
 
 ## Use
 
