@@ -1,10 +1,11 @@
 import argparse
-import math
 import re
 import sys
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from coquina.wrdata import DataError, number
 
 
 class ReportError(ValueError):
@@ -75,12 +76,9 @@ def item_values(item, where):
         if kind != "float":
             continue
         try:
-            number = float(text)
-        except ValueError:
-            raise ReportError(f"{where}: value {tag} is not a number: {text!r}") from None
-        if not math.isfinite(number):
-            raise ReportError(f"{where}: value {tag} is {text}")
-        values[tag] = number
+            values[tag] = number(text, f"{where}: value {tag}")
+        except DataError as error:
+            raise ReportError(str(error)) from None
     return values
 
 
