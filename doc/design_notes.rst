@@ -758,3 +758,62 @@ Resistance of the rebalanced core
         - -19.69 dB
 
    The path resistances of the RF nets are those of the redraw within 0.1 ohm (rfin to the M1 sources 1.85 ohm, lna_outp to the M3 drains 4.19 ohm, lna_outn to the M4 drains 1.41 ohm), and the new vss cap's bottom plate reaches the vss pin through 0.49 ohm, against its 104 ohm of reactance at 5 GHz. The LNA noise figure at tt reads 3.54 dB with resistance, above the 3.5 dB stretch, which is judged on the capacitance-only extraction like every row. The chain with resistance (``make rc-chain``) was not run again.
+
+Crossings with the protected port and the balanced tanks
+   The benches of ``make crossings`` were run once on the tree of commit cff3700, side by side, as ``signoff sim benches/oneoff.toml lna_ac lna_sp trim tia_loop tia_start chain --corner ss_cold_high,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 4``. Every row they measure is met, and the trim search picks code 1 or 6 at every crossing, so a spare code remains at each end. The stretch gain of 30 dB, set at tt alone, reads 30.48 dB at ss_bcs.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - ss_cold_high
+        - ff_hot_low
+        - ss_bcs
+        - ff_wcs
+      * - conversion gain
+        - 36.20 dB
+        - 32.79 dB
+        - 30.48 dB
+        - 37.66 dB
+      * - supply current
+        - 14.99 mA
+        - 15.11 mA
+        - 13.08 mA
+        - 17.05 mA
+      * - worst S11 in rx_core
+        - -18.14 dB
+        - -18.38 dB
+        - -17.77 dB
+        - -15.60 dB
+      * - trim code, resonance left
+        - 1, 0.24 steps
+        - 6, 0.48 steps
+        - 6, 0.34 steps
+        - 1, 0.15 steps
+      * - balance at that code, both supplies, no mismatch
+        - 0.32 dB, 4.70 deg
+        - 0.29 dB, 4.40 deg
+        - 0.51 dB, 4.06 deg
+        - 0.48 dB, 5.48 deg
+      * - TIA margins, differential and common mode
+        - 85.1, 67.4 deg
+        - 79.5, 62.6 deg
+        - 79.6, 62.7 deg
+        - 85.2, 67.4 deg
+      * - TIA headroom, start-up error
+        - 165 mV, 0.71 mV
+        - 78.8 mV, 2.21 mV
+        - 59.5 mV, 0.85 mV
+        - 189 mV, 0.96 mV
+      * - quad terminal voltage
+        - 1.212 V
+        - 0.954 V
+        - 1.045 V
+        - 1.132 V
+      * - vcm
+        - 0.307 V
+        - 0.255 V
+        - 0.238 V
+        - 0.330 V
+
+   vcm leaves the 0.25 to 0.31 V window at ss_bcs and ff_wcs as before, with the TIA's headroom still at least 59.5 mV.
