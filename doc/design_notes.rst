@@ -760,7 +760,7 @@ Resistance of the rebalanced core
    The path resistances of the RF nets are those of the redraw within 0.1 ohm (rfin to the M1 sources 1.85 ohm, lna_outp to the M3 drains 4.19 ohm, lna_outn to the M4 drains 1.41 ohm), and the new vss cap's bottom plate reaches the vss pin through 0.49 ohm, against its 104 ohm of reactance at 5 GHz. The LNA noise figure at tt reads 3.54 dB with resistance, above the 3.5 dB stretch, which is judged on the capacitance-only extraction like every row. The chain with resistance (``make rc-chain``) was not run again.
 
 Crossings with the protected port and the balanced tanks
-   The benches of ``make crossings`` were run once on the tree of commit cff3700, side by side, as ``signoff sim benches/oneoff.toml lna_ac lna_sp trim tia_loop tia_start chain --corner ss_cold_high,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 4``. Every row they measure is met, and the trim search picks code 1 or 6 at every crossing, so a spare code remains at each end. The stretch gain of 30 dB, set at tt alone, reads 30.48 dB at ss_bcs.
+   The benches of ``make crossings`` were run once on the tree of commit 0cdc8e3, side by side, as ``signoff sim benches/oneoff.toml lna_ac lna_sp trim tia_loop tia_start chain --corner ss_cold_high,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 4``. Every row they measure is met, and the trim search picks code 1 or 6 at every crossing, so a spare code remains at each end. The stretch gain of 30 dB, set at tt alone, reads 30.48 dB at ss_bcs.
 
    .. list-table::
       :header-rows: 1
