@@ -11,9 +11,9 @@ Each tank carries a 3-bit switched cap_cmim array built from one unit cell of 50
 
 The gm stage is a differential common-source pair, AC-coupled from the tanks and to the quad, at 2.1 mA a side. The quad's four NMOS switches take the LO through coupling capacitors, and their gate bias comes from a diode-connected replica of a switch, so that both switches of a pair are off near each LO crossing. The transimpedance amplifier has a PMOS input pair, 880 ohm and 8.6 pF of feedback on each side for a pole near 20 MHz, a 2 pF shunt capacitor at each input that absorbs the current at the LO rate, and resistive common-mode feedback that holds its inputs, its outputs and the quad's terminals at vcm.
 
-The LNA core is drawn by layout/lna.py from the kit's PCells, 178.8 by 165.9 um (29,668 um2). In the sign-off run it showed no DRC violation (the density and antenna rules are not run) and matched its schematic in LVS. Its via fields are sized to their wires, and extracted with wire and via resistance (``make rc``, outside sign-off) its LNA gain stays within 0.5 dB of the capacitance-only figure at tt and ss_hot (design notes, section Real supply and the redrawn core). Every testbench that holds the LNA simulates the netlist extracted from this layout. The other blocks are simulated as their schematics with estimated wire loads.
+The LNA core is drawn by layout/lna.py from the kit's PCells, 226.4 by 209.0 um (47,313 um2). In the sign-off run it showed no DRC violation (signoff's DRC runs neither the density nor the antenna rules) and matched its schematic in LVS, and ``make antenna`` ran the kit's antenna deck on it with no violation. The cascode gate cap's TopMetal1 plate reaches M3's gates through a jump up to TopMetal2, which keeps it off the gates while TopMetal1 is etched. Its via fields are sized to their wires, and extracted with wire and via resistance (``make rc``, outside sign-off) its LNA gain stays within 0.5 dB of the capacitance-only figure at tt and ss_hot (design notes, section Protected port and balanced tanks). Every testbench that holds the LNA simulates the netlist extracted from this layout. The other blocks are simulated as their schematics with estimated wire loads.
 
-Figures quoted in this text outside the tables were printed by the testbenches of ``make test`` on a clean clone at commit 9091250, unless another run is named. After that run the fixed tank caps were enlarged by 0.3% on a side, so that ff_cold picks code 6, and the LNA testbenches, the trim search and the LNA core's own configuration were run again on that tree (design notes, section Real supply and the redrawn core).
+Figures quoted in this text outside the tables were printed by the testbenches of ``make test`` on a clean clone at commit 441b8b6, unless another run is named.
 
 Pins
 ----
@@ -30,7 +30,7 @@ The table gives the pins of the cell rx. The cell rx_core inside it also brings 
      - Testbench condition
    * - rfin
      - input
-     - 0 V DC, held by the source inductor to vss
+     - 0 V DC, held by the source inductor to vss, with the kit's ESD diodes to vdd and vss
      - 50 ohm source, 5.010 GHz tone at -45 dBm available
    * - lop, lon
      - input
@@ -114,9 +114,9 @@ Every row is judged at the four corners below unless it names fewer. The corner 
      - -40 C
      - bcs
 
-The whole receiver draws 14.83 mA at tt, 12.93 mA at ss_hot, 12.37 mA at ss_cold and 16.96 mA at ff_cold (chain).
+The whole receiver draws 14.95 mA at tt, 13.04 mA at ss_hot, 12.47 mA at ss_cold and 17.10 mA at ff_cold (chain).
 
-The shortest testbench of each block was also run once, outside sign-off, at four crossings of the ranges: ss_cold_high (ss and wcs passives at 1.32 V and -40 C), ff_hot_low (ff and bcs passives at 1.08 V and 85 C), ss_bcs (ss and bcs passives at 1.08 V and 85 C) and ff_wcs (ff and wcs passives at 1.32 V and -40 C), on the tree of commit 9091250 before the tank caps were enlarged. Every row that these testbenches measure was met there, the balun rows without mismatch. The stretch gain of 30 dB, which is set at tt alone, read 29.80 dB at ss_bcs, where the balun gain error before mismatch is 0.69 dB. vcm read 0.238 V at ss_bcs and 0.330 V at ff_wcs, outside its 0.25 to 0.31 V window, while the transimpedance amplifier kept 60 and 189 mV of headroom there. The design notes (section Real supply and the redrawn core) give every figure.
+The shortest testbench of each block was also run once, outside sign-off, at four crossings of the ranges: ss_cold_high (ss and wcs passives at 1.32 V and -40 C), ff_hot_low (ff and bcs passives at 1.08 V and 85 C), ss_bcs (ss and bcs passives at 1.08 V and 85 C) and ff_wcs (ff and wcs passives at 1.32 V and -40 C), on the tree of commit 0cdc8e3. Every row that these testbenches measure was met there, the balun rows without mismatch, and the trim search picks code 1 or 6 at each, so a spare code remains at each end. The stretch gain of 30 dB, which is set at tt alone, read 30.48 dB at ss_bcs. vcm read 0.238 V at ss_bcs and 0.330 V at ff_wcs, outside its 0.25 to 0.31 V window, while the transimpedance amplifier kept 59.5 and 189 mV of headroom there. The design notes (section Protected port and balanced tanks) give every figure.
 
 Antenna port and integration
 ----------------------------
@@ -143,9 +143,9 @@ Every figure assumes an 80 by 80 um RF pad on TopMetal2 alone, 30.7 fF to substr
 Figures
 -------
 
-The table of figures is generated by ``python3 -m coquina.datasheet`` from the values that ``signoff run`` wrote for the receiver's configuration and for the LNA core's own in ``make test`` on a clean clone at commit 9091250, where both configurations ended SIGNOFF PASS. Its first line names the run. Each figure names its source: the model, the schematic or the extracted layout. Extracted layout means that the LNA is the netlist extracted from its drawn layout, with every other block as its schematic. tia_loop and tia_start hold the LNA cell as a load on their supply, extracted like everywhere else, while the amplifier they judge is a schematic. The row s11 appears twice, once in rx_core (lna_sp) and once for the LNA core alone with its inductors, its bias current and the gm stage as its load (lna_match).
+The table of figures is generated by ``python3 -m coquina.datasheet`` from the values that ``signoff run`` wrote for the receiver's configuration and for the LNA core's own in ``make test`` on a clean clone at commit 441b8b6, where both configurations ended SIGNOFF PASS. Its first line names the run. Each figure names its source: the model, the schematic or the extracted layout. Extracted layout means that the LNA is the netlist extracted from its drawn layout, with every other block as its schematic. tia_loop and tia_start hold the LNA cell as a load on their supply, extracted like everywhere else, while the amplifier they judge is a schematic. The row s11 appears twice, once in rx_core (lna_sp) and once for the LNA core alone with its inductors, its bias current and the gm stage as its load (lna_match).
 
-Limits are the specification's, except those of the project's own rows gate_stress, trim_offset, tia_startup and tia_headroom. Min and Max are taken over every corner of the row and, for a sampled row, over every mismatch sample of every corner. A sampled row gives the worst of its tt samples as its typical figure and names the sample of its worst value. A row judged at tt alone, such as the two stretch goals, gives its tt figure. A row that reads not measured was not run and stands in the pending list with its reason.
+Limits are the specification's, except those of the project's own rows gate_stress, trim_offset, balun_trimmed_gain, balun_trimmed_phase, tia_startup and tia_headroom. Min and Max are taken over every corner of the row and, for a sampled row, over every mismatch sample of every corner. A sampled row gives the worst of its tt samples as its typical figure and names the sample of its worst value. A row judged at tt alone, such as the two stretch goals, gives its tt figure. A row that reads not measured was not run and stands in the pending list with its reason.
 
 .. include:: datasheet_figures.rst
 
@@ -201,30 +201,30 @@ The table below is generated by ``python3 -m coquina.model_table`` from the mode
 
 .. include:: datasheet_model.rst
 
-The two-tone transient of ``make twotone`` does not resolve the third-order products, so it neither confirms nor contradicts the model's IIP3 (design notes, section Long runs at tt). The single-tone compression of ``make sweeps`` at tt, read as a cubic, gives an intercept of -10.4 dBm at -45 dBm, beside the model's -10.3 dBm at tt.
+The two-tone transient of ``make twotone`` does not resolve the third-order products, so it neither confirms nor contradicts the model's IIP3 (design notes, section Long runs at tt). The single-tone compression of ``make sweeps`` at tt (on the tree of commit bc09620 and the jump of 0cdc8e3, design notes, section Protected port and balanced tanks), read as a cubic, gives an intercept of -10.4 dBm at -45 dBm and -12.2 dBm at -36 dBm, beside the model's -10.8 dBm at tt.
 
 Plots
 -----
 
 .. figure:: plots/conversion_gain.png
 
-   Conversion gain over the band at a 10 MHz IF and over the IF at a 5.000 GHz LO, at tt with the release's extracted LNA and its 1 ohm bench supply (``make sweeps`` on the release, whose pictures were committed at 7f63be4, not run again since the redraw). The input 1 dB compression point from the same run is -28.9 dBm.
+   Conversion gain over the band at a 10 MHz IF and over the IF at a 5.000 GHz LO, at tt with the extracted LNA, the protected port and the bond (``make sweeps`` on the tree of commit bc09620, whose core differs from the final one only by the antenna diode that the TopMetal2 jump replaced on g3 (its IF and compression runs extracted the core with the jump), drawn by ``make plots``). The input 1 dB compression point from the same run is -29.4 dBm.
 
 .. figure:: plots/s11.png
 
-   S11 at each trim code, at tt with the release's extracted LNA (``make sweeps`` on the release, whose pictures were committed at 7f63be4, not run again since the redraw).
+   S11 at each trim code, at tt with the extracted LNA and the protected port (``make sweeps`` on the tree of commit bc09620, whose core differs from the final one only by the antenna diode that the TopMetal2 jump replaced on g3 (its IF and compression runs extracted the core with the jump), drawn by ``make plots``).
 
 .. figure:: plots/lna_gain.png
 
-   LNA differential gain at each trim code, at tt with the release's extracted LNA (``make sweeps`` on the release, whose pictures were committed at 7f63be4, not run again since the redraw).
+   LNA differential gain at each trim code, at tt with the extracted LNA and the protected port (``make sweeps`` on the tree of commit bc09620, whose core differs from the final one only by the antenna diode that the TopMetal2 jump replaced on g3 (its IF and compression runs extracted the core with the jump), drawn by ``make plots``).
 
 .. figure:: plots/noise.png
 
-   Shares of the excess noise of the DSB noise figure, from the model at tt (model_noise.csv of the model bench in ``make test`` on a clean clone at commit ff87b0b, on the release's LNA, drawn by ``make plots`` and not drawn again since the redraw).
+   Shares of the excess noise of the DSB noise figure, from the model at tt (model_noise.csv of ``make bench BENCH=model CORNER=tt`` on the tree of commit bc09620, whose core carried the antenna diode that the jump replaced, drawn by ``make plots``).
 
 .. figure:: plots/twotone.png
 
-   Two-tone transient at tt with the release's extracted LNA (``make twotone`` on the release, whose picture was committed at 7f63be4, not run again since the redraw). The third-order products are not resolved by the transient, so no valid IIP3 comes from this run (design notes, section Long runs at tt).
+   Two-tone transient at tt with the release's extracted LNA (``make twotone`` on the release, whose picture was committed at 7f63be4, not run again since the redraw, the protected port or the rebalanced tanks; ``make plots`` leaves it out, and the committed picture is the release's). The third-order products are not resolved by the transient, so no valid IIP3 comes from this run (design notes, section Long runs at tt).
 
 .. figure:: plots/lna_layout.png
 

@@ -817,3 +817,31 @@ Crossings with the protected port and the balanced tanks
         - 0.330 V
 
    vcm leaves the 0.25 to 0.31 V window at ss_bcs and ff_wcs as before, with the TIA's headroom still at least 59.5 mV.
+
+Long runs on the protected, rebalanced core
+   ``make sweeps`` ran at tt on the tree of commit bc09620, whose core differs from the final one only by the antenna diode on g3: its code and band runs extracted the core with the diode, and its IF and compression runs the core with the TopMetal2 jump that replaced it (0cdc8e3), which moved no RF figure by more than 0.001 dB. It took about 58 minutes with three runs at a time, most of it beside a clean-clone CI run. ``make plots`` then drew the pictures from it and from the model bench of ``make bench BENCH=model CORNER=tt`` on the tree of commit bc09620. ``make twotone`` was not run again, and the committed two-tone picture stays the release's.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure at tt
+        - Result
+      * - worst S11 over 4.9 to 5.1 GHz, codes 0 to 7
+        - -24.1 dB (code 6) to -18.6 dB (code 0)
+      * - LNA gain at 5.010 GHz, codes 0 to 7
+        - 16.86, 17.99, 18.70, 18.70, 18.04, 16.99, 15.82, 14.59 dB
+      * - tank resonance, codes 0 to 7
+        - 5.317, 5.208, 5.100, 5.004, 4.915, 4.832, 4.755, 4.680 GHz
+      * - conversion gain at LO 4.90, 4.95, 5.00, 5.05, 5.10 GHz
+        - 35.69, 35.82, 35.75, 35.48, 35.06 dB
+      * - conversion gain at an IF of 2.5, 5, 10, 20, 40 MHz
+        - 36.89, 36.63, 35.75, 33.34, 28.98 dB
+      * - gain fall at -45, -36, -32, -30, -28, -26, -24, -20 dBm
+        - 0.003, 0.036, 0.205, 0.665, 1.760, 3.231, 4.880, 8.431 dB
+      * - input 1 dB compression point
+        - -29.39 dBm
+
+   The compression is still set by the TIA's output swing, as in the release (R29 of the design review, taken with the Q channel): read as a cubic the falls give -10.4 dBm at -45 dBm and -12.2 dBm at -36 dBm, beside the model's IIP3 of -10.76 dBm at tt.
+
+CI time with the balance rows
+   ``.ci/run`` on a clean clone at commit 441b8b6 with an empty HOME took 26 min 26 s of wall time with -j 8 and ended SIGNOFF PASS on both configurations, while ``make sweeps`` held three cores. The spec check of signoff/coquina_rx.toml took 944 s and its two fault runs 511 s, and signoff/lna.toml took about one minute with its two faults. From the run folders' file times the spec check spent about 45 CPU-minutes on the model, 44 on the chain, 25.5 on the trim search's 84 runs, 3.6 on lna_ac's 80 samples and under 2 each on lna_kick, tia_loop, tia_start and lna_sp. The chain and the model took about 11 minutes a corner under that load, against 7 to 9 alone. The same tree's install stage, pytest and ``make antenna`` also passed in another clean clone under a PATH without the user-installed Python, where build/venv was made from the system's python3 3.13.

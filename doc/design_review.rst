@@ -206,7 +206,7 @@ The release that signed off the I channel was read side by side for the circuit 
    * - R30
      - Every bench fed vdd through a plain 1 ohm and tied vss to the bench ground, and the IP had no decoupling. With 1 nH and 0.3 ohm on vdd and 0.1 nH on vss the release read 5.11 dB and 14.9 degrees of balun error at tt without mismatch.
      - balun rows and stability with a real supply
-     - The IP carries 16 pF of cap_cmim decoupling beside the tank pins, the fixed tank caps sit across the inductors so that the tanks' circulating current stays off the supply, and every bench feeds vdd through 1 nH and 0.3 ohm and vss through 0.1 nH, reading inner voltages against the IP's vss.
+     - The IP carries its own cap_cmim decoupling beside the tank pins (16 pF, doubled to 32 pF with R47), the fixed tank caps sit across the inductors so that the tanks' circulating current stays off the supply, and every bench feeds vdd through 1 nH and 0.3 ohm and vss through 0.1 nH, reading inner voltages against the IP's vss.
      - Every row of both configurations with that supply, lna_stability and the balun rows in particular, and the note on the balance in the design notes.
    * - R31
      - The two-tone's upper level drives the TIA near its clipping current, so the measured slope is 4.2 dB/dB rather than 3.
@@ -321,7 +321,7 @@ The redrawn core, its decoupling and the testbench supply were read against the 
    * - R47
      - The tank resistors had been fitted at code 3 against the bond's common term, so the balance held at one code and one package: 0.84 dB at code 0 at tt, and 0.73 dB at 5.0 GHz and 1.18 dB at 4.9 GHz at tt on a stiff supply.
      - balance near 1 dB at a trimmed code or on a stiff supply
-     - The CG device's current raised to half the CS device's, the CG tank resistor made the CS tank's scaled by n, 350 fF of the CG tank's capacitance returned to vss, and the decoupling doubled to 32 pF (design notes, section Protected port and balanced tanks).
+     - The CG device's current raised to half the CS device's, the CG tank resistor made the CS tank's scaled by n, 305 fF of the CG tank's capacitance returned to vss, and the decoupling doubled to 32 pF (design notes, section Protected port and balanced tanks).
      - Project rows balun_trimmed_gain and balun_trimmed_phase at every corner with 20 samples, from the trim search.
    * - R48
      - The plan put rf_esd in rx, while every static testbench, the trim search and the model instance rx_core, and lna_match the LNA alone, so every row said to cover R45 would have run without the diodes.

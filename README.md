@@ -17,32 +17,34 @@ Every circuit is a hand-written SPICE subcircuit in spice/ on the kit's sg13_lv 
 
 ## Results
 
-Figures from `make test` on a clean clone at commit 9091250, which ran `signoff run` on signoff/coquina_rx.toml and signoff/lna.toml, with an empty HOME, in 23 min 40 s with -j 8 while other runs shared the machine. Every bench feeds vdd through 0.3 ohm and 1 nH and vss through 0.1 nH, the bond that the IP assumes, and the IP carries 32 pF of its own decoupling. The LNA is simulated as the netlist extracted from its drawn layout in every bench that holds it, tia_loop and tia_start included, where it loads the TIA's supply. The other blocks are simulated as their schematics with estimated wire loads. The balun rows are the worst of 20 mismatch samples at each corner.
+Figures from `make test` on a clean clone at commit 441b8b6, which ran `signoff run` on signoff/coquina_rx.toml and signoff/lna.toml, with an empty HOME, in 26 min 26 s with -j 8 while `make sweeps` held three of the cores. Every bench feeds vdd through 0.3 ohm and 1 nH and vss through 0.1 nH, the bond that the IP assumes, and the IP carries 32 pF of its own decoupling. rfin carries the kit's ESD diodes and an 80 um pad's 30.7 fF in every bench that holds the port. The LNA is simulated as the netlist extracted from its drawn layout in every bench that holds it, tia_loop and tia_start included, where it loads the TIA's supply. The other blocks are simulated as their schematics with estimated wire loads. The balun rows are the worst of 20 mismatch samples at each corner.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| conversion gain, 10 MHz IF, default code | at least 25 dB | 35.3 dB | 30.3 dB (ss_hot) | extracted LNA, chain transient |
+| conversion gain, 10 MHz IF, default code | at least 25 dB | 35.7 dB | 30.5 dB (ss_hot) | extracted LNA, chain transient |
 | IF purity at the output | at least 20 dB | 44.3 dB | 43.2 dB (ff_cold) | extracted LNA, chain transient |
-| supply current | at most 20 mA at tt | 14.8 mA | | extracted LNA, chain transient |
-| S11, 4.9 to 5.1 GHz, every code, in rx_core | at most -8 dB | -18.1 dB | -15.9 dB (ss_hot) | extracted LNA, lna_sp |
-| S11, 4.9 to 5.1 GHz, every code, LNA core alone | at most -8 dB | -19.4 dB | -17.1 dB (ss_hot) | extracted LNA, lna_match |
-| flatness after trim | at most 1.5 dB | 0.58 dB | 0.61 dB (ff_cold) | extracted LNA, trim |
-| resonance left after trim | at most 1 step | 0.33 steps | 0.49 steps (ff_cold) | extracted LNA, trim |
-| balun gain imbalance, 20 samples | at most 1 dB | 0.42 dB | 0.55 dB (ss_cold) | extracted LNA, lna_ac |
-| balun phase imbalance, 20 samples | at most 10 deg | 2.9 deg | 3.7 deg (ss_cold) | extracted LNA, lna_ac |
+| supply current | at most 20 mA at tt | 14.9 mA | | extracted LNA, chain transient |
+| S11, 4.9 to 5.1 GHz, every code, in rx_core | at most -8 dB | -18.6 dB | -16.0 dB (ff_cold) | extracted LNA, lna_sp |
+| S11, 4.9 to 5.1 GHz, every code, LNA core alone | at most -8 dB | -19.0 dB | -17.8 dB (ff_cold) | extracted LNA, lna_match |
+| flatness after trim | at most 1.5 dB | 0.43 dB | 0.64 dB (ff_cold) | extracted LNA, trim |
+| resonance left after trim | at most 1 step | 0.04 steps | 0.47 steps (ff_cold) | extracted LNA, trim |
+| balun gain imbalance, code 3, 5.0 GHz, 20 samples | at most 1 dB | 0.45 dB | 0.52 dB (ff_cold) | extracted LNA, lna_ac |
+| balun phase imbalance, code 3, 5.0 GHz, 20 samples | at most 10 deg | 2.9 deg | 4.7 deg (ss_cold) | extracted LNA, lna_ac |
+| balun gain imbalance at the trimmed code, 4.9 to 5.1 GHz, bond and stiff supply, 20 samples | at most 1 dB | 0.52 dB | 0.78 dB (ff_cold) | extracted LNA, trim |
+| balun phase imbalance at the trimmed code, 4.9 to 5.1 GHz, bond and stiff supply, 20 samples | at most 10 deg | 5.6 deg | 6.5 deg (ff_cold) | extracted LNA, trim |
 | TIA differential phase margin | at least 45 deg | 82.0 deg | 80.0 deg (ff_cold) | schematic TIA, extracted LNA on its supply, tia_loop |
 | TIA common-mode phase margin | at least 45 deg | 64.9 deg | 61.4 deg (ff_cold) | schematic TIA, extracted LNA on its supply, tia_loop |
 | TIA headroom, smallest Vsd less Vdsat | at least 50 mV | 122 mV | 81 mV (ss_hot) | schematic TIA, tia_loop |
 | TIA start-up error | at most 20 mV | 1.1 mV | 1.1 mV (tt) | schematic TIA, tia_start |
-| LNA ring-down, 1 to 4 ns | at least 20 dB | 56.9 dB | 54.2 dB (ss_cold) | extracted LNA, lna_kick |
+| LNA ring-down, 1 to 4 ns | at least 20 dB | 56.7 dB | 53.5 dB (ss_cold) | extracted LNA, lna_kick |
 | quad terminal voltage | at most 1.32 V | 1.08 V | 1.17 V (ss_cold) | extracted LNA, chain transient |
-| LNA noise figure (stretch) | at most 3.5 dB at tt | 3.43 dB | | extracted LNA, lna_noise |
-| conversion gain (stretch) | at least 30 dB at tt | 35.3 dB | | extracted LNA, chain transient |
-| DSB noise figure (estimate) | at most 9 dB | 4.95 dB | 7.47 dB (ss_hot) | model, extracted LNA |
-| IIP3 | at least -18 dBm | -10.7 dBm | -10.7 dBm (tt) | model, extracted LNA |
-| model against the chain, conversion gain | at most 1 dB | 0.16 dB | 0.57 dB (ff_cold) | model and chain, extracted LNA |
+| LNA noise figure (stretch) | at most 3.5 dB at tt | 3.48 dB | | extracted LNA, lna_noise |
+| conversion gain (stretch) | at least 30 dB at tt | 35.7 dB | | extracted LNA, chain transient |
+| DSB noise figure (estimate) | at most 9 dB | 5.01 dB | 7.58 dB (ss_hot) | model, extracted LNA |
+| IIP3 | at least -18 dBm | -10.8 dBm | -10.9 dBm (ff_cold) | model, extracted LNA |
+| model against the chain, conversion gain | at most 1 dB | 0.12 dB | 0.57 dB (ff_cold) | model and chain, extracted LNA |
 
-Both configurations end SIGNOFF PASS in that run. signoff/lna.toml: the drawn core has no DRC error, matches its schematic in LVS, meets S11 at every corner and its layout fault is caught. signoff/coquina_rx.toml: every row is met at every corner, the planted TIA fault fails tia_stability at every corner (29.8 to 33.5 deg) and the planted gm-stage fault fails noise_figure at every corner (18.3 to 21.9 dB). After that run the fixed tank caps were enlarged by 0.3% on a side, so that ff_cold picks code 6 and keeps a spare code, and the LNA benches, the trim search and signoff/lna.toml were run again on that tree (design notes, section Real supply and the redrawn core). What is not built or not met stands in `signoff/pending`, each row with its reason. Only SIGNOFF PASS is signed off.
+Both configurations end SIGNOFF PASS in that run. signoff/lna.toml: the drawn core has no DRC error, matches its schematic in LVS, meets S11 at every corner, its layout fault is caught by LVS and its antenna fault by `make antenna`, which finds no violation on the core itself. signoff/coquina_rx.toml: every row is met at every corner, the planted TIA fault fails tia_stability at every corner (29.8 to 33.5 deg) and the planted gm-stage fault fails noise_figure at every corner (18.2 to 21.9 dB). The crossings, `make rc` and the long runs were run on the same core outside CI (design notes, section Protected port and balanced tanks). What is not built or not met stands in `signoff/pending`, each row with its reason. Only SIGNOFF PASS is signed off.
 
 The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners, its source and the run that made it, the model's block figures, and the plots of the long runs.
 
