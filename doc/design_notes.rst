@@ -13,7 +13,7 @@ Balun balance drifting at the cap corners
    The CS cascode loads its tank about 4.6 times as much as the CG cascode loads its own, not twice, so the loaded Q of the two tanks differed (about 9.2 against 7.8) and a common detuning at the cap corners turned into up to 5 degrees of phase error. A 0.8 kohm rppd across the CG tank evens the Q, and a wider M1 restores the gain balance. Before mismatch the corner error is now 3 degrees or less (lna_ac by ``signoff sim`` at each corner).
 
 Cascode gates at vdd
-   A replica stack for the LNA cascode gates near 1.0 V had no headroom under the PMOS mirror output at 1.08 V. The cascode gates are fed from vdd through rppd and decoupled with cap_cmim instead, which keeps every |Vgs| at or below vdd. The 1.0 V and 1.08 V are design values, not a simulated figure.
+   A replica stack for the LNA cascode gates near 1.0 V had no headroom under the PMOS mirror output at 1.08 V. The cascode gates are fed from vdd through rppd and decoupled with cap_cmim instead, which keeps every gate-source voltage at or below vdd. The 1.0 V and 1.08 V are design values, not a simulated figure.
 
 TIA latched with both outputs at vdd
    A start with both outputs at vdd stayed there (settle error about 917 mV at tt). With the inputs pulled up through Rf the input pair was off, and the CMFB shut off the first-stage loads, so nothing lifted the output devices' gates. A 40 uA PMOS bleed into each first-stage node fixes it, and tia_start now settles within 1.6 mV of vcm at every corner (tia_start by ``signoff sim`` at each corner).
