@@ -844,7 +844,7 @@ Long runs on the protected, rebalanced core
    The compression is still set by the TIA's output swing, as in the release (R29 of the design review, taken with the Q channel): read as a cubic the falls give -10.4 dBm at -45 dBm and -12.2 dBm at -36 dBm, beside the model's IIP3 of -10.76 dBm at tt.
 
 CI time with the balance rows
-   ``.ci/run`` on a clean clone at commit 441b8b6 with an empty HOME took 26 min 26 s of wall time with -j 8 and ended SIGNOFF PASS on both configurations, while ``make sweeps`` held three cores. The spec check of signoff/coquina_rx.toml took 944 s and its two fault runs 511 s, and signoff/lna.toml took about one minute with its two faults. From the run folders' file times the spec check spent about 45 CPU-minutes on the model, 44 on the chain, 25.5 on the trim search's 84 runs, 3.6 on lna_ac's 80 samples and under 2 each on lna_kick, tia_loop, tia_start and lna_sp. The chain and the model took about 11 minutes a corner under that load, against 7 to 9 alone. The same tree's install stage, pytest and ``make antenna`` also passed in another clean clone under a PATH without the user-installed Python, where build/venv was made from the system's python3 3.13.
+   ``.ci/run`` on a clean clone at commit 441b8b6 with an empty HOME took 26 min 26 s of wall time with -j 8 and ended SIGNOFF PASS on both configurations, while ``make sweeps`` held three cores. The spec check of signoff/coquina_rx.toml took 944 s and its two fault runs 511 s, and signoff/lna.toml took about one minute with its two faults. From the run folders' file times the spec check spent about 45 CPU-minutes on the model, 44 on the chain, 25.5 on the trim search's 84 runs, 3.6 on lna_ac's 80 samples and under 2 each on lna_kick, tia_loop, tia_start and lna_sp. The chain and the model took about 11 minutes a corner under that load, against 7 to 9 alone. The same tree's install stage, pytest and ``make antenna`` also passed in another clean clone under a PATH without the user-installed Python, where build/venv was made from the system's python3 3.13. The whole ``.ci/run`` at commit 9cd3601, whose circuits and testbenches are those of 441b8b6, ran under that PATH with ``env -i`` and an empty HOME on an otherwise idle machine in 20 min 56 s and ended SIGNOFF PASS on both configurations (spec check 675 s, fault runs 463 s).
 
 Balance at every code
    The nominal run of the trim search at tt in the clean-clone run at commit 441b8b6 prints the balun balance at every code, at 4.9, 5.0 and 5.1 GHz, on the bond and on a stiff supply, as the magnitude of the gain imbalance and the deviation from 180 degrees. The search picks code 3 there. The largest figures sit at the codes furthest from the one picked, where the tanks are detuned by two to four steps.
