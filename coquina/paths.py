@@ -262,13 +262,13 @@ def lna_paths(netlist):
                       terminals(netlist, nmos, ("drain", "source"), tank, gate=gate)))
         paths.append((tank, "pin", "fixed cap top plate", pin(netlist, tank),
                       terminals(netlist, "cap_cmim", ("top",), tank, bottom=SUPPLIES)))
-    # a tank with caps to both supplies gets a return path to each
+    # a tank with caps to both supplies, fixed or to vss, gets a return path to each
     for tank in ("lna_outp", "lna_outn"):
         plates = terminals(netlist, "cap_cmim", ("bottom",), SUPPLIES, top=tank)
         for supply in SUPPLIES:
             returns = {node for node in plates if net_of(node) == supply}
             if returns:
-                paths.append((supply, f"{tank} fixed cap bottom plate", "pin", returns, pin(netlist, supply)))
+                paths.append((supply, f"{tank} cap bottom plate", "pin", returns, pin(netlist, supply)))
     return paths
 
 

@@ -27,8 +27,8 @@ EXPECTED = [
     ("lna_outp", "pin", "fixed cap top plate", 0.5),
     ("lna_outn", "pin", "M4 drains", 1.5),
     ("lna_outn", "pin", "fixed cap top plate", 0.25),
-    ("vss", "lna_outp fixed cap bottom plate", "pin", 4.0),
-    ("vdd", "lna_outn fixed cap bottom plate", "pin", 6.0),
+    ("vss", "lna_outp cap bottom plate", "pin", 4.0),
+    ("vdd", "lna_outn cap bottom plate", "pin", 6.0),
 ]
 
 
@@ -90,9 +90,9 @@ def test_tank_with_caps_to_both_supplies():
     found = {(net, start, end): resistance(netlist, first, second)
              for net, start, end, first, second in paths.lna_paths(netlist)}
     assert found[("lna_outp", "pin", "fixed cap top plate")] == pytest.approx(1 / 3, rel=1e-9)
-    assert found[("vdd", "lna_outp fixed cap bottom plate", "pin")] == pytest.approx(2.0, rel=1e-9)
-    assert found[("vss", "lna_outp fixed cap bottom plate", "pin")] == pytest.approx(4.0, rel=1e-9)
-    assert found[("vdd", "lna_outn fixed cap bottom plate", "pin")] == pytest.approx(6.0, rel=1e-9)
+    assert found[("vdd", "lna_outp cap bottom plate", "pin")] == pytest.approx(2.0, rel=1e-9)
+    assert found[("vss", "lna_outp cap bottom plate", "pin")] == pytest.approx(4.0, rel=1e-9)
+    assert found[("vdd", "lna_outn cap bottom plate", "pin")] == pytest.approx(6.0, rel=1e-9)
     assert len(found) == len(EXPECTED) + 1
 
 
