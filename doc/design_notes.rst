@@ -655,7 +655,7 @@ Protected port and balanced tanks
 rfin now carries the kit's diodevdd_2kv and diodevss_2kv (the leaf cell rf_esd, instanced in rx_core beside Ls) and an 80 by 80 um RF pad on TopMetal2 alone. The pad's capacitance comes from Magic's extraction values for TopMetal2 over substrate, 3.233 aF/um2 of area and 31.175 aF/um of perimeter, which give 20.7 fF and 10.0 fF, 30.7 fF in all, placed as a cparasitic beside the 30 fF wire load in every testbench that holds the port. The diodes read 22 and 33 fF at the operating point. Unless a note names another run, figures are from ``signoff sim`` of the named testbench on the extracted core, without mismatch.
 
 Input match detuned by the port
-   The diodes and the pad add 86 fF to rfin, on an input that was already capacitive. With Ls still 3.3 nH the worst S11 over the codes moved from -18.16 to -14.45 dB at tt and from -15.92 to -13.25 dB at ss_hot (lna_sp), lna_match from -19.52 to -14.23 dB at tt, and the LNA noise figure from 3.428 to 3.490 dB at tt (trees of commits 41ba638 and 434cbdb, the latter with Ls set back to 3.3 nH). Ls is now 2.5 nH. A full tune at 2.0 nH reads -28.8 dB at tt but a noise figure of 3.54 dB, because the inductor's parallel loss at a Q of 10 falls to about 630 ohm, while from 2.5 to 3.3 nH the noise figure stays within 3.483 to 3.490 dB. With 2.5 nH the worst S11 was -16.6 dB (ss_hot) in rx_core and -16.8 dB (ss_hot) for the core alone, before the tanks below were rebalanced. Resizing M1 for the match moved the balance and did not lower the noise (50 um: 3.494 dB, 35 um: 3.488 dB), and a 60 um Cin could not be drawn.
+   The diodes and the pad add 86 fF to rfin, on an input that was already capacitive. With Ls still 3.3 nH the worst S11 over the codes moved from -18.16 to -14.45 dB at tt and from -15.92 to -13.25 dB at ss_hot (lna_sp), lna_match from -19.52 to -14.23 dB at tt, and the LNA noise figure from 3.428 to 3.490 dB at tt (trees of commits 41ba638 and 434cbdb, the latter with Ls set back to 3.3 nH). Ls is now 2.5 nH. A full tune at 2.0 nH reads -28.8 dB at tt but a noise figure of 3.54 dB, because the inductor's parallel loss at a Q of 10 falls to about 630 ohm, while from 2.5 to 3.3 nH the noise figure stays within 3.483 to 3.490 dB. With 2.5 nH the worst S11 was -16.6 dB (ss_hot) in rx_core and -16.8 dB (ss_hot) for the core alone on the tree of commit 434cbdb, before the tanks below were rebalanced. Resizing M1 for the match moved the balance and did not lower the noise (50 um: 3.494 dB, 35 um: 3.488 dB), and a 60 um Cin could not be drawn.
 
 Antenna rule on the CG cascode gate
    The kit's antenna deck (``make antenna``) reported Ant.b_TopMetal1 and Ant.b_TopMetal2 on M3's four gates: net g3 carries cg3's TopMetal1 plate (259 times the gate area) and no diffusion, and the cumulative ratio from Metal1 to TopMetal1 was 316 against 200. A kit dantenna of the default 0.78 by 0.78 um on g3 cleared it and moved no RF figure by more than 0.0001 dB. The diode was later replaced by a jump up to TopMetal2 (next note).
@@ -702,6 +702,9 @@ Balance that held at one code and one package
 
 Trim step for a spare code at each end
    The trim unit's MIM went from 5.24 to 5.7 um (42 to 50 fF), which raises the step by about 20% (1.51% at ff_cold to 2.18% at ss_cold). On the tree of commit 62591ac the trim search picks code 3 at tt, code 1 at ss_hot, ss_cold, ss_cold_high and ff_wcs, and code 6 at ff_cold, ff_hot_low and ss_bcs (``signoff sim benches/oneoff.toml trim --corner ss_cold_high,ff_hot_low,ss_bcs,ff_wcs --samples 0``), so codes 0 and 7 stay spare at every corner and crossing. Before, the corners spanned 5.7 codes and ss_bcs picked code 7.
+
+Shorts and DRC while drawing the rebalanced tanks
+   LVS found trim2 joined to trim0 once the CG column grew: the bit lines joined under the decoupling block sat at the CG column's last row height, which fell within 0.25 um of a CS row's trim0 line. Both columns' trim rows now share one grid, so each joining line meets only its own bit. DRC found M1's TopVia1 array 0.42 um from its TopMetal1 edge once M1's fingers changed (TV1.d), and the gate feeds now keep their cuts inside the enclosure. The first extraction with the new sizes read 24 degrees of balun error at tt (lna_ac on the tree of commit 98eec57), because the CG tank's placeholder caps put it at 4.90 GHz against 5.01 GHz for the CS tank; re-centring the fixed caps took it to 1.7 degrees (lna_ac at tt on the tree of commit 62591ac).
 
 Resistor sizes that the layout could not take
    The CG resistor at 1 by 20 um put its landing 0.2 um from a Metal3 bit line (M3.b), and the pair at 0.5 by 10 and 1 by 10 um narrowed the CS column enough to bring cg4 within 1.19 um of the decoupling block's TopMetal1 (TM1.b). cg4 now keeps the TopMetal1 space from the block whatever the column's width, and the resistors are 0.5 by 10 um (CG) and 1 by 10 um (CS).
