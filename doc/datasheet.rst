@@ -34,7 +34,7 @@ The table gives the pins of the cell rx. The cell rx_core inside it also brings 
      - 50 ohm source, 5.010 GHz tone at -45 dBm available
    * - lop, lon
      - input
-     - AC-coupled to the switch gates, whose largest terminal voltage stays below 1.32 V
+     - AC-coupled to the switch gates, whose largest terminal voltage stays below 1.32 V only when the LO starts from its 0.5 V mean. An LO that starts from rest or from a logic level lifts the switch gates above 1.32 V on its first edges (1.525 V at ss_cold, design review, finding R28), which fails gate_stress
      - 5.000 GHz square wave, 0 to 1.0 V at each EMF, 20 ps edges, 50 ohm per side. The EMF sits at its 0.5 V mean for the operating point and starts toggling at t = 0
    * - ibias
      - input
@@ -73,7 +73,7 @@ Operating conditions
    * - RF input
      - 4.9 to 5.1 GHz, single-ended into 50 ohm
    * - LO drive
-     - 5.000 GHz differential square wave, 0 to 1.0 V at each EMF, 20 ps edges, 50 ohm per side
+     - 5.000 GHz differential square wave, 0 to 1.0 V at each EMF, 20 ps edges, 50 ohm per side, started from its 0.5 V mean
    * - Bias current
      - 100 uA into ibias
    * - Trim code
@@ -138,7 +138,7 @@ Every figure assumes an 80 by 80 um RF pad on TopMetal2 alone, 30.7 fF to substr
    * - Supply bond
      - 1 nH and 0.3 ohm in vdd, 0.1 nH in vss, or less
    * - Inductors
-     - Ls 2.5 nH, Lp 1.05 nH and Ln 0.525 nH, each with a Q of at least 10 at 5 GHz, beside the core
+     - Ls 2.5 nH, Lp 1.05 nH and Ln 0.525 nH beside the core, each with a Q of 10 at 5 GHz, as every figure assumes. With a higher Q, such as 30, the flatness after trim fails its 1.5 dB limit
 
 Figures
 -------
@@ -180,7 +180,7 @@ Limits are the specification's, except those of the project's own rows gate_stre
    * - ``conversion_gain_stretch``, ``lna_noise_figure_stretch``
      - stretch goals at tt, printed and gating nothing. The LNA noise figure is a plain RF .noise at 5 GHz
    * - ``gate_stress``
-     - largest \|Vgs\|, \|Vgd\|, \|Vgb\| or \|Vds\| of a quad switch over the whole chain transient, start-up included
+     - largest \|Vgs\|, \|Vgd\|, \|Vgb\| or \|Vds\| of a quad switch over the whole chain transient, with the LO started from its 0.5 V mean
    * - ``trim_offset``
      - tank resonance left after the trim search, in trim steps of that corner
    * - ``tia_startup``

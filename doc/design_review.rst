@@ -348,3 +348,23 @@ The redrawn core, its decoupling and the testbench supply were read against the 
      - current spent on a goal set at tt alone
      - The stretch is kept at tt, and noise_figure holds at every corner.
      - lna_noise_figure_stretch at tt and noise_figure.
+
+Review of the conditions of integration
+---------------------------------------
+
+The datasheet's conditions of integration were tested by running the trim search at every corner with the inductors' Q raised above 10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 28 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R53
+     - At a Q of 30, which the datasheet allowed, no trim code is flat within 1.5 dB at any corner.
+     - trim_flatness fails
+     - The datasheet requires a Q of 10.
+     - None. Every testbench uses a Q of 10.

@@ -13,7 +13,7 @@ rfin --+-- lna ===(tank p/n, 3-bit trim each)=== gm ==(C)== quad ==== tia_amp + 
       vss
 ```
 
-Every circuit is a hand-written SPICE subcircuit in spice/ on the kit's sg13_lv transistors, rppd resistors and cap_cmim capacitors, and rfin carries the kit's 2 kV ESD diode pair (spice/rf_esd.spice). The three LNA inductors are lumped models with a Q of 10 (spice/inductor.spice), because the kit has none.
+Every circuit is a hand-written SPICE subcircuit in spice/ on the kit's sg13_lv transistors, rppd resistors and cap_cmim capacitors, and rfin carries the kit's 2 kV ESD diode pair (spice/rf_esd.spice). The three LNA inductors are lumped models with a Q of 10 (spice/inductor.spice), because the kit has none, and every figure assumes that Q (datasheet, section Antenna port and integration).
 
 ## Results
 
@@ -37,12 +37,14 @@ Figures from `make test` on a clean clone at commit 441b8b6, which ran `signoff 
 | TIA headroom, smallest Vsd less Vdsat | at least 50 mV | 122 mV | 81 mV (ss_hot) | schematic TIA, tia_loop |
 | TIA start-up error | at most 20 mV | 1.1 mV | 1.1 mV (tt) | schematic TIA, tia_start |
 | LNA ring-down, 1 to 4 ns | at least 20 dB | 56.7 dB | 53.5 dB (ss_cold) | extracted LNA, lna_kick |
-| quad terminal voltage | at most 1.32 V | 1.08 V | 1.17 V (ss_cold) | extracted LNA, chain transient |
+| quad terminal voltage, LO started from its 0.5 V mean | at most 1.32 V | 1.08 V | 1.17 V (ss_cold) | extracted LNA, chain transient |
 | LNA noise figure (stretch) | at most 3.5 dB at tt | 3.48 dB | | extracted LNA, lna_noise |
 | conversion gain (stretch) | at least 30 dB at tt | 35.7 dB | | extracted LNA, chain transient |
 | DSB noise figure (estimate) | at most 9 dB | 5.01 dB | 7.58 dB (ss_hot) | model, extracted LNA |
 | IIP3 | at least -18 dBm | -10.8 dBm | -10.9 dBm (ff_cold) | model, extracted LNA |
 | model against the chain, conversion gain | at most 1 dB | 0.12 dB | 0.57 dB (ff_cold) | model and chain, extracted LNA |
+
+The quad terminal voltage holds only for an LO that starts from its 0.5 V mean, as in the chain transient. An LO that starts from rest or from a logic level lifts the switch gates above 1.32 V on its first edges (1.525 V at ss_cold, design review, finding R28), so a start from rest fails that row.
 
 Both configurations end SIGNOFF PASS in that run. signoff/lna.toml: the drawn core has no DRC error, matches its schematic in LVS, meets S11 at every corner, its layout fault is caught by LVS and its antenna fault by `make antenna`, which finds no violation on the core itself. signoff/coquina_rx.toml: every row is met at every corner, the planted TIA fault fails tia_stability at every corner (29.8 to 33.5 deg) and the planted gm-stage fault fails noise_figure at every corner (18.2 to 21.9 dB). The crossings, `make rc` and the long runs were run on the same core outside CI (design notes, section Protected port and balanced tanks). What is not built or not met stands in `signoff/pending`, each row with its reason. Only SIGNOFF PASS is signed off.
 
