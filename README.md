@@ -44,7 +44,7 @@ Figures from `make test` on a clean clone at commit 441b8b6, which ran `signoff 
 | IIP3 | at least -18 dBm | -10.8 dBm | -10.9 dBm (ff_cold) | model, extracted LNA |
 | model against the chain, conversion gain | at most 1 dB | 0.12 dB | 0.57 dB (ff_cold) | model and chain, extracted LNA |
 
-The quad terminal voltage holds only for an LO that starts from its 0.5 V mean, as in the chain transient. An LO that starts from rest or from a logic level lifts the switch gates above 1.32 V on its first edges (1.525 V at ss_cold, design review, finding R28), so a start from rest fails that row.
+The chain transient starts the LO at its 0.5 V mean. An LO that starts from rest or from a logic level lifts the switch gates above 1.32 V on its first edges (1.525 V at ss_cold, design review, finding R28), so a start from rest fails that row.
 
 Both configurations end SIGNOFF PASS in that run. signoff/lna.toml: the drawn core has no DRC error, matches its schematic in LVS, meets S11 at every corner, its layout fault is caught by LVS and its antenna fault by `make antenna`, which finds no violation on the core itself. signoff/coquina_rx.toml: every row is met at every corner, the planted TIA fault fails tia_stability at every corner (29.8 to 33.5 deg) and the planted gm-stage fault fails noise_figure at every corner (18.2 to 21.9 dB). The crossings, `make rc` and the long runs were run on the same core outside CI (design notes, section Protected port and balanced tanks). What is not built or not met stands in `signoff/pending`, each row with its reason. Only SIGNOFF PASS is signed off.
 
