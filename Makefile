@@ -6,7 +6,10 @@ CORNER ?= tt
 
 GDS := build/gds/lna.gds
 DRAWN := lna
-DRAW := KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+# The kit's PCell library writes and then deletes a fixed file in the temporary folder at every start, so two
+# draws that start together (signoff runs a fault's clean and planted copies side by side) can lose it. Each
+# tree's draws use a temporary folder of their own.
+DRAW := mkdir -p build/tmp && TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
 # every python3 that a recipe or a signoff post starts comes from build/venv, whatever python3 is first outside
 VENV := build/venv

@@ -923,3 +923,8 @@ Balance at every code
         - 0.11 dB, 4.1 deg
         - 0.22 dB, 4.9 deg
         - 0.33 dB, 5.3 deg
+
+Two copies of the core drawn at once
+------------------------------------
+
+A ``.ci/run`` on a clean clone at commit bf850b5, started with a bare system PATH and an empty HOME, failed the fault lna_antenna_mend with an error and not a catch. signoff draws the clean and the planted copy side by side, and the clean copy's ``make layout`` stopped in the kit's PCell library, which at every start writes /tmp/bondpad_code_pre.py, loads it and deletes it, so the other copy had deleted it first. Four draws started together in one tree lost it once. Each tree's draws now set TMPDIR to build/tmp (Makefile, DRAW), and four draws started together with a folder each all finished. The layout itself is unchanged.
