@@ -13,14 +13,14 @@ DRAW := mkdir -p build/tmp && TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$$PDK_ROOT
 
 # every python3 that a recipe or a signoff post starts comes from build/venv, whatever python3 is first outside
 VENV := build/venv
-PYTHON_PACKAGES := numpy pytest
+PYTHON_PACKAGES := numpy pytest klayout==0.30.8
 PLOT_PACKAGES := matplotlib pillow
 OUTSIDE_PATH := $(PATH)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 VENV_READY := $(VENV)/installed
 PLOTS_READY := $(VENV)/installed-plots
 
-.PHONY: all venv sim test pytest signoff pending bench layout antenna layout-plot crossings noise-parts twotone \
+.PHONY: all venv sim test pytest signoff pending bench layout antenna wide-space layout-plot crossings noise-parts twotone \
         sweeps plots rc rc-chain clean
 
 all: test
@@ -54,7 +54,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: pytest layout antenna signoff pending
+test: pytest layout antenna wide-space signoff pending
 
 # layout always redraws, and the simulating targets redraw only a missing or older GDS
 layout:
@@ -67,7 +67,7 @@ ANTENNA_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 ANTENNA := build/antenna
 
 # the kit's antenna deck on every drawn cell, which signoff's drc leaves out
-# the deck needs klayout.db, which build/venv lacks, so its python3 comes from the path that make started with
+# the deck's python3 comes from the path that make started with, and must import klayout.db
 antenna: layout
 	@deck="$(ANTENNA_DECK)"; outside="$(OUTSIDE_PATH)"; \
 	[ -f "$$deck" ] || { echo "make antenna: no antenna deck at $$deck" >&2; exit 1; }; \
@@ -89,6 +89,11 @@ antenna: layout
 	    echo "make antenna: the deck exited with status $$deck_status on $$cell, see $$run/deck.log" >&2; status=1; \
 	  fi; \
 	done; \
+	exit $$status
+
+# TM2.bR with the spaces inside one polygon, which the kit's deck and so signoff's drc pass over
+wide-space: layout $(VENV_READY)
+	@status=0; for cell in $(DRAWN); do python3 -m coquina.wide_space $$cell build/gds/$$cell.gds || status=1; done; \
 	exit $$status
 
 layout-plot: layout

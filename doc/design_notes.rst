@@ -928,3 +928,8 @@ Two copies of the core drawn at once
 ------------------------------------
 
 A ``.ci/run`` on a clean clone at commit bf850b5, started with a bare system PATH and an empty HOME, failed the fault lna_antenna_mend with an error and not a catch. signoff draws the clean and the planted copy side by side, and the clean copy's ``make layout`` stopped in the kit's PCell library, which at every start writes /tmp/bondpad_code_pre.py, loads it and deletes it, so the other copy had deleted it first. Four draws started together in one tree lost it once. Each tree's draws now set TMPDIR to build/tmp (Makefile, DRAW), and four draws started together with a folder each all finished. The layout itself is unchanged.
+
+Long slots in the tank sheets
+-----------------------------
+
+Each tank sheet had one closed slot of 2 um between two TopMetal2 stripes 15 um wide, running 68.5 um on the CG tank and 112.6 um on the CS tank. The kit's TM2.bR asks for 5 um beside a line wider than 5 um over a run of more than 50 um. The kit's deck found no violation on them, because its check of the rule passes over a space inside one polygon, and so did signoff's drc. Slots longer than 48 um are now cut by 3 um bridges into equal pieces, two of 32.8 um on the CG tank and three of 35.5 um on the CS tank, which leaves the stripes, their via fields and the sheet's outline as they were. ``make wide-space`` checks TM2.bR with the spaces inside one polygon on every drawn cell, and the planted case lna_slot_bridges, which draws the slots whole again, makes it report the two slots (``signoff run signoff/lna.toml``, faults).

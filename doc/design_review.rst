@@ -334,7 +334,7 @@ The redrawn core, its decoupling and the testbench supply were read against the 
      - The trim search judges the code that it picks at 4.9, 5.0 and 5.1 GHz on the bond and on a stiff supply in one run, with 20 mismatch samples at every corner.
      - balun_trimmed_gain and balun_trimmed_phase, with their tests in tests/test_trim.py.
    * - R50
-     - A jump down cannot clear a cumulative rule, build/venv's python3 has no klayout module, a project test that plants the fault would repeat signoff's own fault runner, and a pending row keyed lna:antenna would stop signoff.
+     - A jump down cannot clear a cumulative rule, build/venv's python3 had no klayout module, a project test that plants the fault would repeat signoff's own fault runner, and a pending row keyed lna:antenna would stop signoff.
      - make test never green, or the check duplicated
      - A jump up to TopMetal2, ``make antenna`` run with a python3 from outside build/venv after checking that it imports klayout.db, the planted case as a [[fault]] with a command, and the project's own pending key antenna.
      - The fault lna_antenna_mend in signoff/lna.toml, which draws g3's TopMetal1 straight across and is caught by ``make antenna`` (it prints Ant.b_TopMetal1).

@@ -23,6 +23,10 @@ TECH = os.path.join(os.environ["PDK_ROOT"],
                     "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json")
 RULE = {key: float(value) for key, value in json.load(open(TECH))["techParams"].items()
         if isinstance(value, (int, float))}
+# the recommended rules are only in the drc deck's table
+DECK_RULES = json.load(open(os.path.join(os.environ["PDK_ROOT"],
+                                         "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")))
+RULE.update({key: float(DECK_RULES["drc_rules"][key]) for key in ("TM2_bR", "TM2_bR_w", "TM2_bR_cr")})
 
 # cut side, space in an array and in a line, enclosure below and above
 CUTS = {
@@ -368,6 +372,9 @@ def bottom_strap(cell, cap, side, rows, topmetal2=False):
 # topmetal2 over 30 um wide needs slits, so it is drawn as stripes between closed slots
 SLOT_PITCH = 26.0
 SLOT_END = 3.0
+# a 2 um slot beside stripes over 5 um wide may run 50 um at most (TM2.bR), so longer slots are cut by bridges
+SLOT_RUN = RULE["TM2_bR_cr"] - 2.0
+BRIDGE = 3.0
 
 
 def plane(cell, area, plates):
@@ -380,7 +387,13 @@ def plane(cell, area, plates):
         x = area.left + k * (width + gap)
         stripes.append(box(x, area.bottom, x + width, area.top))
         if k:
-            region -= db.Region(box(x - gap, area.bottom + SLOT_END, x, area.top - SLOT_END).to_itype(layout.dbu))
+            low, high = area.bottom + SLOT_END, area.top - SLOT_END
+            pieces = math.ceil((high - low + BRIDGE) / (SLOT_RUN + BRIDGE))
+            run = snap((high - low - (pieces - 1) * BRIDGE) / pieces)
+            for piece in range(pieces):
+                bottom = low + piece * (run + BRIDGE)
+                top = high if piece == pieces - 1 else bottom + run
+                region -= db.Region(box(x - gap, bottom, x, top).to_itype(layout.dbu))
     cell.shapes(layout.layer(*LAYERS["TopMetal2"])).insert(region)
     for plate in plates:
         for stripe in stripes:

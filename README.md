@@ -54,14 +54,15 @@ The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical a
 
 ![LNA core](doc/plots/lna_layout.png)
 
-layout/lna.py draws the lna cell from the kit's PCells, 226.4 by 209.0 um (47,313 um2 by `signoff run signoff/lna.toml`), reading every device size from spice/lna.spice. The 32 pF decoupling block of four 73.5 um MIMs sits at the top centre between the two tank columns, with lna_outp on the left and lna_outn on the right of the top edge, each beside a vdd pin and its fixed tank cap, and the CG tank's 305 fF cap to vss beside its fixed cap. The CS column is the CG column mirrored and doubled: both trim arrays are built from one unit cell (50 fF MIM, its switch and its hold-down resistor), seven units on the CG tank and fourteen on the CS tank, and the CS strap carries twice the cuts. The devices sit in one band along the bottom, each matched device with a shorted dummy finger at each end and its gate rows contacted along their length and fed from both ends, the mirror diode beside M2 on the same vss plane, and Cin over the rfin pin at the bottom edge. Via fields on every RF path are sized to their wires, and `make rc` shows the core with its wire and via resistance. `make layout` writes build/gds/lna.gds and `make layout-plot` redraws the picture above from it. M3's gate feed reaches the cascode gate cap's TopMetal1 plate, which alone is 220 times the gate area against the kit's antenna limit of 200, only through a TopMetal2 jump beside the gate. The kit's rule is cumulative and TopMetal2 is etched last, so the plate is not on the gate's net while TopMetal1 is etched. A kit antenna diode (dantenna) would also meet the rule, but its model stalls ngspice's power-up transient at 85 C. The netlist that `signoff extract signoff/lna.toml lna` writes holds 186 devices, one for each drawn finger, resistor and capacitor.
+layout/lna.py draws the lna cell from the kit's PCells, 226.4 by 209.0 um (47,313 um2 by `signoff run signoff/lna.toml`), reading every device size from spice/lna.spice. The 32 pF decoupling block of four 73.5 um MIMs sits at the top centre between the two tank columns, with lna_outp on the left and lna_outn on the right of the top edge, each beside a vdd pin and its fixed tank cap, and the CG tank's 305 fF cap to vss beside its fixed cap. The CS column is the CG column mirrored and doubled: both trim arrays are built from one unit cell (50 fF MIM, its switch and its hold-down resistor), seven units on the CG tank and fourteen on the CS tank, and the CS strap carries twice the cuts. The devices sit in one band along the bottom, each matched device with a shorted dummy finger at each end and its gate rows contacted along their length and fed from both ends, the mirror diode beside M2 on the same vss plane, and Cin over the rfin pin at the bottom edge. Each tank's TopMetal2 sheet is drawn as stripes between closed 2 um slots, because TopMetal2 over 30 um wide needs slits, and a slot longer than 48 um is cut by 3 um bridges, because the kit's TM2.bR asks for 5 um beside a line wider than 5 um over a run of more than 50 um. The kit's deck, and so signoff's drc, passes over a space inside one polygon for that rule, so `make wide-space` checks it on every drawn cell with the spaces inside one polygon, and finds none on the core. Via fields on every RF path are sized to their wires, and `make rc` shows the core with its wire and via resistance. `make layout` writes build/gds/lna.gds and `make layout-plot` redraws the picture above from it. M3's gate feed reaches the cascode gate cap's TopMetal1 plate, which alone is 220 times the gate area against the kit's antenna limit of 200, only through a TopMetal2 jump beside the gate. The kit's rule is cumulative and TopMetal2 is etched last, so the plate is not on the gate's net while TopMetal1 is etched. A kit antenna diode (dantenna) would also meet the rule, but its model stalls ngspice's power-up transient at 85 C. The netlist that `signoff extract signoff/lna.toml lna` writes holds 186 devices, one for each drawn finger, resistor and capacitor.
 
 ## Use
 
     make sim          # chain transient at tt, prints its figures
     make layout       # draws the LNA core into build/gds/lna.gds
     make antenna      # the kit's antenna deck on every drawn cell, which signoff's drc leaves out
-    make test         # pytest, make layout, make antenna, signoff run on every configuration in signoff/, then signoff/pending
+    make wide-space   # the kit's TM2.bR on every drawn cell, with the spaces inside one polygon
+    make test         # pytest, make layout, make antenna, make wide-space, signoff run on every configuration in signoff/, then signoff/pending
     make crossings    # the shortest bench of each block at the four crossings, outside CI
     make noise-parts  # the CG and CS devices' shares of the LNA output noise, on the schematic
     make twotone      # two-tone transient of the receiver at tt, outside CI
@@ -72,13 +73,13 @@ layout/lna.py draws the lna cell from the kit's PCells, 226.4 by 209.0 um (47,31
 
 `make bench BENCH=lna_sp CORNER=ss_hot` runs one bench at one corner, and `make bench BENCH=model CORNER=tt` runs the cascade model, which writes build/sim/model/spec/model/tt/model_noise.csv for `make plots`. CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
-Every target that runs Python or signoff first makes build/venv, a virtual environment of the python3 on PATH with numpy and pytest from PyPI (and matplotlib with Pillow for `make plots`), and puts its bin first on PATH, so the benches' posts run in it too. `make antenna` is the exception: the kit's deck needs the klayout module, which build/venv lacks, so it runs under the first python3 on the starting PATH that imports klayout.db, and its report reader uses the standard library alone. On Debian, `python3 -m venv` needs the package python3-venv, which .ci/run installs where it is missing. Every target that simulates draws build/gds/lna.gds first when it is missing or older than layout/lna.py or spice/lna.spice, so `make sim` and `make test` each work first on a fresh clone.
+Every target that runs Python or signoff first makes build/venv, a virtual environment of the python3 on PATH with numpy, pytest and klayout from PyPI (and matplotlib with Pillow for `make plots`), and puts its bin first on PATH, so the benches' posts run in it too. `make antenna` is the exception: the kit's deck runs under the first python3 on the starting PATH that imports klayout.db, and its report reader uses the standard library alone. On Debian, `python3 -m venv` needs the package python3-venv, which .ci/run installs where it is missing. Every target that simulates draws build/gds/lna.gds first when it is missing or older than layout/lna.py or spice/lna.spice, so `make sim` and `make test` each work first on a fresh clone.
 
 `make rc` copies signoff/coquina_rx.toml and signoff/lna.toml into build/rc with parasitics = "rc" on the lna cell, runs lna_match, lna_ac without mismatch, lna_noise and lna_sp at tt and ss_hot on both extractions, and writes each figure both ways with their difference to build/rc/rc.txt. Below them it gives the resistance of each RF path of the lna cell from the rc-extracted netlist, from `python3 -m coquina.paths`, between the device terminals that it finds by their nets. Logs go to build/rc/rc.log. It takes about 3 minutes. `make rc-chain` runs the chain at tt both ways, and its run with resistance takes about 28 minutes alone, close to signoff's 30 minute limit for one run, so it is best run on an idle machine.
 
 ## Tools
 
-The project needs ngspice (45), KLayout (0.30) with the kit's PCell library, Magic and Netgen (which `signoff` runs for LVS and extraction), the IHP SG13G2 kit (0.3.0) under `$PDK_ROOT`, Python 3 with numpy and pytest (from PyPI), matplotlib with its dependency Pillow (from PyPI) for `make plots` alone, and `signoff`, the sign-off command that runs the benches at every corner and judges each figure against the specification. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Every package named here was available.
+The project needs ngspice (45), KLayout (0.30) with the kit's PCell library, Magic and Netgen (which `signoff` runs for LVS and extraction), the IHP SG13G2 kit (0.3.0) under `$PDK_ROOT`, Python 3 with numpy, pytest and the klayout module (from PyPI), matplotlib with its dependency Pillow (from PyPI) for `make plots` alone, and `signoff`, the sign-off command that runs the benches at every corner and judges each figure against the specification. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Every package named here was available.
 
 ## Layout of the repository
 
