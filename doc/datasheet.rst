@@ -11,7 +11,7 @@ Each tank carries a 3-bit switched cap_cmim array built from one unit cell of 50
 
 The gm stage is a differential common-source pair, AC-coupled from the tanks and to the quad, at 2.1 mA a side. The quad's four NMOS switches take the LO through coupling capacitors, and their gate bias comes from a diode-connected replica of a switch, so that both switches of a pair are off near each LO crossing. The transimpedance amplifier has a PMOS input pair, 880 ohm and 8.6 pF of feedback on each side for a pole near 20 MHz, a 2 pF shunt capacitor at each input that absorbs the current at the LO rate, and resistive common-mode feedback that holds its inputs, its outputs and the quad's terminals at vcm.
 
-The LNA core is drawn by layout/lna.py from the kit's PCells, 226.4 by 209.0 um (47,313 um2). In the sign-off run it showed no DRC violation (signoff's DRC runs neither the density nor the antenna rules) and matched its schematic in LVS, and ``make antenna`` ran the kit's antenna deck on it with no violation. The slots that split its TopMetal2 tank sheets into stripes are cut by bridges into runs of at most 48 um, and ``make wide-space``, which checks the kit's TM2.bR with the spaces inside one polygon that the kit's deck passes over, finds no violation on it. The cascode gate cap's TopMetal1 plate reaches M3's gates through a jump up to TopMetal2, which keeps it off the gates while TopMetal1 is etched. Its via fields are sized to their wires, and extracted with wire and via resistance (``make rc``, outside sign-off) its LNA gain stays within 0.5 dB of the capacitance-only figure at tt and ss_hot (design notes, section Protected port and balanced tanks). Every testbench that holds the LNA simulates the netlist extracted from this layout. The other blocks are simulated as their schematics with estimated wire loads.
+The LNA core is drawn by layout/lna.py from the kit's PCells, 226.4 by 209.0 um (47,313 um2). In the sign-off run it showed no DRC violation (signoff's DRC runs neither the density nor the antenna rules) and matched its schematic in LVS, and ``make antenna`` ran the kit's antenna deck on it with no violation. The slots that split its TopMetal2 tank sheets into stripes are cut by bridges into runs of at most 48 um, and ``make wide-space``, which checks the kit's TM2.bR with the spaces inside one polygon that the kit's deck passes over, finds no violation on it (``make wide-space`` on the tree of commit 14ac8da). The cascode gate cap's TopMetal1 plate reaches M3's gates through a jump up to TopMetal2, which keeps it off the gates while TopMetal1 is etched. Its via fields are sized to their wires, and extracted with wire and via resistance (``make rc``, outside sign-off) its LNA gain stays within 0.5 dB of the capacitance-only figure at tt and ss_hot (design notes, section Protected port and balanced tanks). Every testbench that holds the LNA simulates the netlist extracted from this layout. The other blocks are simulated as their schematics with estimated wire loads.
 
 Figures quoted in this text outside the tables were printed by the testbenches of ``make test`` on a clean clone at commit 441b8b6, unless another run is named.
 

@@ -932,4 +932,4 @@ A ``.ci/run`` on a clean clone at commit bf850b5, started with a bare system PAT
 Long slots in the tank sheets
 -----------------------------
 
-Each tank sheet had one closed slot of 2 um between two TopMetal2 stripes 15 um wide, running 68.5 um on the CG tank and 112.6 um on the CS tank. The kit's TM2.bR asks for 5 um beside a line wider than 5 um over a run of more than 50 um. The kit's deck found no violation on them, because its check of the rule passes over a space inside one polygon, and so did signoff's drc. Slots longer than 48 um are now cut by 3 um bridges into equal pieces, two of 32.8 um on the CG tank and three of 35.5 um on the CS tank, which leaves the stripes, their via fields and the sheet's outline as they were. ``make wide-space`` checks TM2.bR with the spaces inside one polygon on every drawn cell, and the planted case lna_slot_bridges, which draws the slots whole again, makes it report the two slots (``signoff run signoff/lna.toml``, faults).
+Each tank sheet had one closed slot of 2 um between two TopMetal2 stripes 15 um wide, running 68.5 um on the CG tank and 112.6 um on the CS tank. The kit's TM2.bR asks for 5 um beside a line wider than 5 um over a run of more than 50 um. The kit's deck found no violation on them, because its check of the rule passes over a space inside one polygon, and so did signoff's drc. Slots longer than 48 um are now cut by 3 um bridges into equal pieces, two of 32.8 um on the CG tank and three of 35.5 um on the CS tank, which leaves the stripes, their via fields and the sheet's outline as they were. ``make wide-space`` checks TM2.bR with the spaces inside one polygon on every drawn cell, and the planted case lna_slot_bridges, which draws the slots whole again, makes it report the two slots (``signoff run signoff/lna.toml`` on the tree of commit 14ac8da, faults).

@@ -54,7 +54,7 @@ The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical a
 
 ![LNA core](doc/plots/lna_layout.png)
 
-layout/lna.py draws the lna cell from the kit's PCells, 226.4 by 209.0 um (47,313 um2 by `signoff run signoff/lna.toml`), reading every device size from spice/lna.spice. The 32 pF decoupling block of four 73.5 um MIMs sits at the top centre between the two tank columns, with lna_outp on the left and lna_outn on the right of the top edge, each beside a vdd pin and its fixed tank cap, and the CG tank's 305 fF cap to vss beside its fixed cap. The CS column is the CG column mirrored and doubled: both trim arrays are built from one unit cell (50 fF MIM, its switch and its hold-down resistor), seven units on the CG tank and fourteen on the CS tank, and the CS strap carries twice the cuts. The devices sit in one band along the bottom, each matched device with a shorted dummy finger at each end and its gate rows contacted along their length and fed from both ends, the mirror diode beside M2 on the same vss plane, and Cin over the rfin pin at the bottom edge. Each tank's TopMetal2 sheet is drawn as stripes between closed 2 um slots, because TopMetal2 over 30 um wide needs slits, and a slot longer than 48 um is cut by 3 um bridges, because the kit's TM2.bR asks for 5 um beside a line wider than 5 um over a run of more than 50 um. The kit's deck, and so signoff's drc, passes over a space inside one polygon for that rule, so `make wide-space` checks it on every drawn cell with the spaces inside one polygon, and finds none on the core. Via fields on every RF path are sized to their wires, and `make rc` shows the core with its wire and via resistance. `make layout` writes build/gds/lna.gds and `make layout-plot` redraws the picture above from it. M3's gate feed reaches the cascode gate cap's TopMetal1 plate, which alone is 220 times the gate area against the kit's antenna limit of 200, only through a TopMetal2 jump beside the gate. The kit's rule is cumulative and TopMetal2 is etched last, so the plate is not on the gate's net while TopMetal1 is etched. A kit antenna diode (dantenna) would also meet the rule, but its model stalls ngspice's power-up transient at 85 C. The netlist that `signoff extract signoff/lna.toml lna` writes holds 186 devices, one for each drawn finger, resistor and capacitor.
+layout/lna.py draws the lna cell from the kit's PCells, 226.4 by 209.0 um (47,313 um2 by `signoff run signoff/lna.toml`), reading every device size from spice/lna.spice. The 32 pF decoupling block of four 73.5 um MIMs sits at the top centre between the two tank columns, with lna_outp on the left and lna_outn on the right of the top edge, each beside a vdd pin and its fixed tank cap, and the CG tank's 305 fF cap to vss beside its fixed cap. The CS column is the CG column mirrored and doubled: both trim arrays are built from one unit cell (50 fF MIM, its switch and its hold-down resistor), seven units on the CG tank and fourteen on the CS tank, and the CS strap carries twice the cuts. The devices sit in one band along the bottom, each matched device with a shorted dummy finger at each end and its gate rows contacted along their length and fed from both ends, the mirror diode beside M2 on the same vss plane, and Cin over the rfin pin at the bottom edge. Each tank's TopMetal2 sheet is drawn as stripes between closed 2 um slots, because TopMetal2 over 30 um wide needs slits, and a slot longer than 48 um is cut by 3 um bridges, because the kit's TM2.bR asks for 5 um beside a line wider than 5 um over a run of more than 50 um. The kit's deck, and so signoff's drc, passes over a space inside one polygon for that rule, so `make wide-space` checks it on every drawn cell with the spaces inside one polygon, and finds none on the core (`make wide-space` on the tree of commit 14ac8da). Via fields on every RF path are sized to their wires, and `make rc` shows the core with its wire and via resistance. `make layout` writes build/gds/lna.gds and `make layout-plot` redraws the picture above from it. M3's gate feed reaches the cascode gate cap's TopMetal1 plate, which alone is 220 times the gate area against the kit's antenna limit of 200, only through a TopMetal2 jump beside the gate. The kit's rule is cumulative and TopMetal2 is etched last, so the plate is not on the gate's net while TopMetal1 is etched. A kit antenna diode (dantenna) would also meet the rule, but its model stalls ngspice's power-up transient at 85 C. The netlist that `signoff extract signoff/lna.toml lna` writes holds 186 devices, one for each drawn finger, resistor and capacitor.
 
 ## Use
 
